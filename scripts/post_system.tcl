@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# post_system.tcl -- tracking of the whole circuit from the "system" bench.
+#
+# For each range R (wide, fine) reads in the run folder:
+#   sys_ac_R.txt    ac format (f, re/im v(pin), f, re/im i_prim): fc = its -3 dB
+#                   frequency, by the code of post_ac.tcl
+#   sys_rand_R.txt  t, v(pin) [V], t, i_prim [A], t, v_agg [V] (aggressor rail minus
+#                   its ground), aggressor in random mode, uniform step
+#   sys_rep_R.txt   t, i_prim [A], repeat mode at the chosen setting
+# ref(t) = true di/dt (mA/ns) through one pole at fc. Fit pin(t) ~ g ref(t - d) by
+# least squares for d on a 1 ps grid in [0, maxdelay] over t >= skip, keeping the d
+# with the least residual; track_R = rms(pin/g - ref(t - d)). The tracking figure
+# is withheld (with a note, and exit 1) when g <= 0 or when the band-limited peak of
+# the repeat record is not within 80 +- 10 % of full scale.
+#
+# usage: tclsh scripts/post_system.tcl [--dir RUNDIR] [--skip T] [--maxdelay 2e-9]
+#        [--vcore V]   (else env SIGNOFF_VCORE)
+# prints: track_wide track_fine (mA/ns rms), peak_pct peak_pct_fine (% FS),
+#         gain_sys_wide gain_sys_fine (mV per mA/ns), delay_wide_ps delay_fine_ps,
+#         droop_pct (max of (vcore - v_agg)/vcore over both judged records)
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+set ::culdi::prog post_system
+
+if {![::culdi::attempt {
+    lassign [::culdi::getopts $argv {dir "" skip 0 maxdelay 2e-9 vcore ""}] opts pos
+    if {[llength $pos]} { ::culdi::fail "unexpected argument [lindex $pos 0]" }
+    set dir      [::culdi::rundir $opts]
+    set skip     [::culdi::num --skip [dict get $opts skip] 0]
+    set maxdelay [::culdi::num --maxdelay [dict get $opts maxdelay] 0 1e-6]
+    set vc [dict get $opts vcore]
+    if {$vc eq "" && [info exists ::env(SIGNOFF_VCORE)]} { set vc $::env(SIGNOFF_VCORE) }
+    if {$vc eq ""} { ::culdi::fail "no core supply: give --vcore or set SIGNOFF_VCORE" }
+    set vcore [::culdi::num vcore $vc 0.1 10]
+}]} { ::culdi::finish }
+
+set droops {}
+foreach range {wide fine} {
+    ::culdi::attempt {
+        set fs [dict get $::culdi::FS $range]
+        set fc [dict get [::culdi::ac_figures [file join $dir sys_ac_$range.txt]] f3db]
+        ::culdi::note [format "%s: reference pole at %.5g MHz" $range [expr {$fc / 1e6}]]
+
+        set pct [expr {100.0 * [::culdi::band_peak [file join $dir sys_rep_$range.txt] $fc $skip] / $fs}]
+        ::culdi::figure [expr {$range eq "wide" ? "peak_pct" : "peak_pct_fine"}] $pct
+
+        set file [file join $dir sys_rand_$range.txt]
+        lassign [::culdi::read_wrdata $file {r r r} 3] t pin i vagg
+        set dt [::culdi::uniform_step $t $file]
+        set i0 [::culdi::index_from $t $skip "$file (--skip $skip)"]
+        set vj [lrange $vagg $i0 end]
+        set vm [::culdi::mean $vj]
+        if {$vm < 0.5 * $vcore || $vm > 1.5 * $vcore} {
+            ::culdi::fail [format "%s: v_agg averages %.4g V, not a rail near vcore %.4g V (columns swapped?)" $file $vm $vcore]
+        }
+        set vmin [tcl::mathfunc::min {*}$vj]
+        lappend droops [expr {100.0 * ($vcore - $vmin) / $vcore}]
+
+        set ref [::culdi::band_didt $i $dt $fc]
+        set fit [::culdi::fit_gain_delay $pin $ref $dt $i0 $maxdelay 1e-12]
+        set g [dict get $fit g]
+        ::culdi::figure gain_sys_$range [expr {$g * 1e3}]
+        ::culdi::figure delay_${range}_ps [expr {[dict get $fit d] * 1e12}]
+        ::culdi::note [format "%s: pin mean %.4g mV, ref rms %.4g mA/ns over the judged part" \
+            $range [expr {1e3 * [::culdi::mean [lrange $pin $i0 end]]}] [::culdi::rms [lrange $ref $i0 end]]]
+        if {!($g > 0)} {
+            ::culdi::note "$range: best gain is negative; no tracking figure"
+            ::culdi::fail "$file: best-fit gain [format %.4g [expr {$g * 1e3}]] mV per mA/ns is not positive"
+        }
+        if {abs($pct - 80.0) > 10.0} {
+            ::culdi::note [format "%s: aggressor peak %.2f %% of full scale, not 80 +- 10 %%; no tracking figure" $range $pct]
+            ::culdi::fail [format "%s: band-limited peak %.2f %% FS outside 80 +- 10 %%" $range $pct]
+        }
+        ::culdi::figure track_$range [dict get $fit track]
+    }
+}
+if {[llength $droops] == 2} {
+    ::culdi::figure droop_pct [tcl::mathfunc::max {*}$droops]
+}
+::culdi::finish
