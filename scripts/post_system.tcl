@@ -10,7 +10,7 @@
 # ref(t) = true di/dt (mA/ns) through one pole at fc. Fit pin(t) ~ g ref(t - d) by
 # least squares for d on a 1 ps grid in [0, maxdelay] over t >= skip, keeping the d
 # with the least residual; track_R = rms(pin/g - ref(t - d)). The tracking figure
-# is withheld (with a note, and exit 1) when g <= 0 or when the band-limited peak of
+# is withheld (with a note; the exit status stays 0) when g <= 0 or when the band-limited peak of
 # the repeat record is not within 80 +- 10 % of full scale.
 #
 # usage: tclsh scripts/post_system.tcl [--dir RUNDIR] [--skip T] [--maxdelay 2e-9]
@@ -63,15 +63,20 @@ foreach range {wide fine} {
         ::culdi::figure delay_${range}_ps [expr {[dict get $fit d] * 1e12}]
         ::culdi::note [format "%s: pin mean %.4g mV, ref rms %.4g mA/ns over the judged part" \
             $range [expr {1e3 * [::culdi::mean [lrange $pin $i0 end]]}] [::culdi::rms [lrange $ref $i0 end]]]
+        # A withheld figure is no error of the script: the row it feeds then fails as unmeasured, while the
+        # other range's figures of the same run still count.
+        set judged 1
         if {!($g > 0)} {
             ::culdi::note "$range: best gain is negative; no tracking figure"
-            ::culdi::fail "$file: best-fit gain [format %.4g [expr {$g * 1e3}]] mV per mA/ns is not positive"
+            set judged 0
         }
         if {abs($pct - 80.0) > 10.0} {
             ::culdi::note [format "%s: aggressor peak %.2f %% of full scale, not 80 +- 10 %%; no tracking figure" $range $pct]
-            ::culdi::fail [format "%s: band-limited peak %.2f %% FS outside 80 +- 10 %%" $range $pct]
+            set judged 0
         }
-        ::culdi::figure track_$range [dict get $fit track]
+        if {$judged} {
+            ::culdi::figure track_$range [dict get $fit track]
+        }
     }
 }
 if {[llength $droops] == 2} {

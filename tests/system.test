@@ -38,25 +38,25 @@ test system-negative {negative-gain copy: a note and no tracking figure for that
     set d [t::dir neg]
     t::sysset $d {gain -0.2}
     set r [t::run post_system.tcl --dir $d {*}$S]
-    list [expr {[dict get $r rc] != 0}] [t::has $r track_wide] \
+    list [dict get $r rc] [t::has $r track_wide] \
         [expr {[t::fig $r gain_sys_wide] < 0}] [regexp {note: wide: best gain is negative} [dict get $r out]] \
         [t::has $r track_fine]
-} -result {1 0 1 1 1}
+} -result {0 0 1 1 1}
 
 test system-peak-low {aggressor peak at 60 % of FS: a note and no tracking figure} -body {
     set d [t::dir low]
     t::sysset $d {rep 0.6}
     set r [t::run post_system.tcl --dir $d {*}$S]
-    list [expr {[dict get $r rc] != 0}] [t::within [t::fig $r peak_pct] 60 0.2] [t::has $r track_wide] \
+    list [dict get $r rc] [t::within [t::fig $r peak_pct] 60 0.2] [t::has $r track_wide] \
         [regexp {note: wide: aggressor peak 60} [dict get $r out]] [t::has $r track_fine]
-} -result {1 1 0 1 1}
+} -result {0 1 0 1 1}
 
 test system-peak-edge {aggressor peak at 89 % of FS is still accepted, 91 % is not} -body {
     set d [t::dir edge]
     t::sysset $d {rep 0.89} {rep 0.91}
     set r [t::run post_system.tcl --dir $d {*}$S]
-    list [expr {[dict get $r rc] != 0}] [t::has $r track_wide] [t::has $r track_fine]
-} -result {1 1 0}
+    list [dict get $r rc] [t::has $r track_wide] [t::has $r track_fine]
+} -result {0 1 0}
 
 test system-swapped {i_prim and v_agg columns swapped: fail for that range} -body {
     set d [t::dir swap]

@@ -75,7 +75,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1
 C {lab_pin.sym} 700 -30 0 1 {name=l39 lab=vg3}
 C {lab_pin.sym} 700 30 0 1 {name=l40 lab=vss}
 T {vg2: the range stage's gate level. M2, two 2 um fingers of the range input device at about its density (25 uA),
-over R2 = 15 kohm rppd, so the range stage's sources idle near 0.35 V: room for their sinks and the wide-range swing} 800 -200 0 0 0.2 0.2 {}
+over R2 = 21 kohm rppd, so the range stage's sources idle near 0.35 V: room for their sinks and the wide-range swing} 800 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=l41 lab=vg2}
 C {lab_pin.sym} 880 -300 0 0 {name=l42 lab=pd}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l45 lab=vg2}
 C {lab_pin.sym} 880 0 0 0 {name=l46 lab=vg2}
 C {lab_pin.sym} 920 30 0 1 {name=l47 lab=s2}
 C {lab_pin.sym} 920 0 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 60 0 0 {name=R2 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 60 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 30 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 1000 90 0 1 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
