@@ -4,7 +4,7 @@
 * 8 clocks from 1 kohm; mode and en from 1 kohm sources.
 * Per range: (1) .ac gives the sensor's own -3 dB frequency fc (scripts/bw.tcl, the same code as the ac bench);
 * (2) short repeat-mode records choose en for a band-limited peak of 80 +- 10 % of full scale (design review D8),
-* at most four records: en = 32 (wide) or 3 (fine), then scaled by 80 / peak; (3) a random-mode record, 8 reset clocks and 64 clocks.
+* at most four records: en = 32 (wide) or 3 (fine), then scaled by 80 / peak (or one step where that rounds to the same en); (3) a random-mode record, 8 reset clocks and 64 clocks.
 * Post: scripts/post_system.tcl (track_wide, track_fine, peak_pct, droop_pct); it prints no tracking figure for a
 * range whose chosen peak lies outside 80 +- 10 %.
 .include spice/culdi.spice
@@ -88,6 +88,10 @@ foreach r 0 1
       set done = 1
     else
       let nen = nint($en*80/$pk)
+      * the aggressor is compressive: where scaling leaves en where it was, step by one towards 80 %
+      if nen = $en
+        let nen = $en + (80 - $pk)/abs(80 - $pk)
+      end
       if nen > 63
         let nen = 63
       end

@@ -42,3 +42,21 @@ schematic-level ngspice runs unless stated.
    device's power is the sum of its sub-term lines, which add up to `onoise_total`.
 10. **A backquoted `peak.tcl ... --skip 0.5n` failed inside a deck.** Cause: options took plain numbers only. Fix:
     options and arguments accept SPICE scale suffixes; data files stay plain numbers.
+
+## Aggressor (bench block, `benches/agg_char.sp` and the system bench)
+
+11. **First unit (buf_1 into buf_4 on 54 fF) reached only 195 mA/ns at tt with all 63 units.** Cause: a short,
+    charge-limited current pulse whose fast edge is mostly lost to the one-pole band limit. Fix: a slow-edged unit,
+    inv_8 into two inv_16 on 0.87 pF of cap_cmim.
+12. **A trial with one scaled buffer per chain (16 buf_16 in all) gave only 126 mA/ns at tt at full enable.** Cause:
+    the primary's di/dt needs about 200 mA of switched current; sixteen buf_16 supply about 60 mA. Dropped; the unit
+    aggressor above stays.
+13. **One unit draws far more at fast_cold than the unit sizing predicted (64 against 15 mA/ns).** Cause: the units
+    were sized on a rail drooping under all 63 at once; one unit alone sees a stiff rail. Effect: at tt the fine
+    range's repeat records give 68 % at en = 3 and 104 % at en = 4, so no en lands in 80 +- 10 % and the fine
+    tracking figure (a stretch row) is withheld. Open: a supply-insensitive unit or half-weight chains.
+14. **Rail droop 20.0 % at tt with en = 23 (wide, 86 % of full scale).** Cause: the aggressor's current on the
+    0.36 nH bench loop. At the plan's 20 % limit; printed by the system bench as droop_pct, no row gates it.
+15. **The system deck's control loop lost its variables after the first transient.** Cause: a vector made by `let`
+    belongs to the plot that was current then; a new transient makes a new plot. Fix: control variables kept with
+    `set`, each `let` used in the plot where it was made.
