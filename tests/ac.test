@@ -1,6 +1,6 @@
 # ac.test -- post_ac.tcl and bw.tcl on transfers with known answers.
 
-source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # Write ac_wide.txt and ac_fine.txt in dir from two transfer commands.
 proc acpair {d hw hf} {
@@ -168,8 +168,8 @@ test bw-same-code {bw.tcl and post_ac.tcl agree} -body {
 # series into 50 ohm || 1.5 pF. Known answer: H = M 1e9 Rl / (Rl + (Rs + s L2)(1 + s Rl C)),
 # |H20| = 0.05 mV per mA/ns and -3 dB (from |H20|) at 4560.27 MHz. The deck takes
 # bw.tcl through backquotes as the benches do.
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-test bw-ngspice {ngspice ac file and backquoted bw.tcl: known midband and bandwidth} -constraints ngspice -body {
+# ngspice is a tool the project needs: without it this test fails, it is never skipped.
+test bw-ngspice {ngspice ac file and backquoted bw.tcl: known midband and bandwidth} -body {
     set d [t::dir ngspice]
     set bw [file join $t::ROOT scripts bw.tcl]
     t::writefile [file join $d coil.cir] [string map [list @TCLSH@ [info nameofexecutable] @BW@ $bw] {* coupled coil into an RC pole

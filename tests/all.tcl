@@ -55,6 +55,12 @@ foreach n $failures {
         lappend unknown $n
     }
 }
+if {$passed + $failed == 0} {
+    # No test ran (no file found, or none reached a summary): that is a failure, never a pass.
+    puts "no test ran"
+    lappend unknown {no test ran}
+    incr failed
+}
 if {[llength $unknown]} { puts "unexpected failures: [join $unknown {, }]" }
 if {$skipped} { puts "skipped: $skipped" }
 puts "tcltest: $passed passed, $failed failed"

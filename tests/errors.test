@@ -2,7 +2,7 @@
 # what it could not compute) on a missing, empty or garbled input, as the benches
 # call it.
 
-source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # Corrupt a wrdata file in one way.
 proc corrupt {file how} {

@@ -1,6 +1,6 @@
 # noise.test -- post_noise.tcl on a real ngspice file and on files with known sums.
 
-source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # cases/noise_totals_small.txt is "print all" of the noise2 plot of ngspice 45 after
 # "noise v(pin) vsrc dec 10 1meg 10g 1" on a small circuit: a 50 ohm source rs, a

@@ -1,6 +1,6 @@
 # system.test -- post_system.tcl and peak.tcl on signals with known answers.
 
-source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set S {--skip 5e-9 --vcore 1.2}
 

@@ -1,6 +1,6 @@
 # transfer.test -- post_transfer.tcl on staircases with known answers.
 
-source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # The bench's timing: first step at 5 ns, 10 ns a step, 11 steps.
 set T {--t0 5e-9 --step 10e-9}

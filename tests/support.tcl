@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 namespace eval ::t {
-    variable ROOT [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable ROOT [file dirname [file dirname [file normalize [info script]]]]
     variable PI   3.14159265358979323846
     variable TMP
     # A private temporary folder next to where Tcl makes its temporary files.

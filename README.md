@@ -81,10 +81,11 @@ cap_cmim, so each stage's ledger closes on its own.
 | driver sink MS (out) | 0.38 / 0.20 | 0.45 / 0.30 | +-100 mV | 0.08 / 0.05 V |
 | 3 sigma input offset (sigma about 1.5 mV) | | | x A1 (about 4.7): +-21 mV at a1p, a1n | blocked by the coupling capacitors |
 
-Vdsat is the kit model's own (PSP vdss) from an operating point of run C's power bench at each corner; swings are
+Vdsat is the kit model's own (PSP vdss), printed by an .op of the power bench's netlist at each corner (run outside the benches on
+the netlist that run C wrote; not a bench of its own yet); swings are
 from the transfer bench at tt. The ledger does not yet close for the range stage's sinks at slow_hot: by 40 mV at
 the negative peak of the wide range's full scale. The wide range's linearity there is 1.26 % (limit 3 %), so the
-sinks' brief excursion costs little, but the ledger stays an open item of the corners' work (signoff/pending).
+sinks' short excursion costs little, but the ledger stays an open item of the corners' work (signoff/pending).
 
 ## Set-up and use
 
@@ -116,7 +117,7 @@ within its 120-minute limit. `make check` in a clean clone through `.ci/run`: se
 - `rtl/culdi_agg_ctrl.sv`: the aggressor's control logic; `scripts/synth_agg_ctrl.tcl` maps it to sg13g2_stdcell with
   Yosys and writes its SPICE into build/ at build time.
 - `benches/`: plain ngspice decks (transfer, ac, noise, system, power for sign-off; drv_block and agg_char are block
-  characterisation decks run by hand from benches/).
+  characterisation decks, run with `ngspice -b` from benches/, outside sign-off).
 - `scripts/`: the measurement scripts in Tcl; `tests/`: their tcltest tests (`make test`), and `tests/faults/`, the
   planted faults.
 - `signoff/`: culdi.limits.toml (the locked corners and rows, unchanged), culdi.toml (benches, cells, faults),
