@@ -43,15 +43,17 @@ Schematic-level ngspice runs of the first circuit (no block is drawn yet, so no 
 | noise, wide (mA/ns rms, an estimate from .noise) | 3 | 1.35 | 1.25 | 1.47 | 1.31 | C | schematic |
 | sensor power (mW) | 16 at tt | 11.3 | 8.0 | 8.5 | 14.9 | C | schematic |
 | tracking error, wide (mA/ns rms) | 6 | 2.84 | 2.07 | 2.09 | 4.15 | F | schematic |
-| tracking error, fine (mA/ns rms) | stretch 2 | withheld (68 %) | 0.76 | 0.89 | withheld (63 %) | F | schematic |
-| aggressor en wide / fine | | 23 / 3 | 38 / 7 | 50 / 9 | 9 / 1 | F | |
-| band-limited peak, wide / fine (% FS) | 80 +- 10 | 86.5 / 68.7 | 76.0 / 85.3 | 72.3 / 86.0 | 81.8 / 62.6 | F | schematic |
+| tracking error, fine (mA/ns rms) | stretch 2 | withheld | 0.76 | 0.89 | withheld | F | schematic |
+| aggressor en wide / fine | | 23 / 4 | 38 / 7 | 50 / 9 | 9 / 2 | F | |
+| band-limited peak, wide / fine (% FS) | 80 +- 10 | 86.5 / 105.3 | 76.0 / 85.3 | 72.3 / 86.0 | 81.8 / 121.7 | F | schematic |
 | rail droop (% of vcore) | plan: 20 | 19.9 | 16.8 | 16.5 | 18.1 | F | schematic |
 | mismatch yield, 40 samples at slow_cold | 38 of 40 | | 0 of 40 (the fine transfer row fails in every sample) | | | F | schematic, **unmet** |
 
-**F** = the whole `signoff run signoff/culdi.toml` of this commit (36 minutes on 8 cores; verdict SIGNOFF OPEN once
-signoff/pending lists every failed item). The system bench's tracking figure is withheld where no aggressor setting
-lands in 80 +- 10 % of full scale (design review D8); the fine range's stretch row then stays unmeasured.
+**F** = the whole `signoff run signoff/culdi.toml` run by `.ci/run` in a clean clone of this work (verdict SIGNOFF
+OPEN: every failed item is listed in signoff/pending). The system bench's tracking figure is withheld where no aggressor setting
+lands in 80 +- 10 % of full scale (design review D8); the fine range's stretch row then stays unmeasured. On the
+fine range the neighbouring settings give 68.7 % (en 3) and 105.3 % (en 4) at tt, 62.6 % (en 1) and 121.7 % (en 2)
+at fast_cold; the table shows the last setting tried.
 
 Against the plan's budget at typical (chain line of the plan; run C, tt, schematic): power 11.3 mW (plan 11.5 mW);
 EMF-referred noise 1.35 mA/ns rms (plan 2.1 mA/ns at slow_hot; 1.47 there); -3 dB bandwidth 1070 MHz wide (plan
@@ -103,10 +105,11 @@ SG13G2 kit under PDK_ROOT, and **`signoff`**, the project's tested sign-off comm
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending, which is
 what this first circuit gets. `.ci/run` installs the Debian packages it uses and runs `make check`.
 
-**Wall times** (this machine, 8 cores): the whole `signoff run` 36 minutes, in which the system bench at one corner
-takes 21 to 35 minutes (21.5 minutes for tt alone through `signoff sim`; the slow corners are the longest). The
-system record is the plan's length (8 reset clocks and 64 random clocks); CI runs over the plan's 30-minute aim and
-within its 120-minute limit. `make check` in a clean clone through `.ci/run`: see the closing lines of CI's log.
+**Wall times** (this machine, 8 cores): `make check` through `.ci/run` in a clean clone took 37.5 minutes, nearly all
+of it the whole `signoff run`, in which the system bench at one corner takes 21 to 35 minutes (21.5 minutes for tt
+alone through `signoff sim`; the slow corners are the longest, and the four run side by side). The system record is
+the plan's length (8 reset clocks and 64 random clocks), so CI runs over the plan's 30-minute aim, within the
+120-minute limit on 8 cores; on 2 cores the four system runs would queue and come near that limit.
 
 ## Layout of the repository
 

@@ -53,7 +53,7 @@ schematic-level ngspice runs unless stated.
     aggressor above stays.
 13. **One unit draws far more at fast_cold than the unit sizing predicted (64 against 15 mA/ns).** Cause: the units
     were sized on a rail drooping under all 63 at once; one unit alone sees a stiff rail. Effect: at tt the fine
-    range's repeat records give 68 % at en = 3 and 104 % at en = 4, so no en lands in 80 +- 10 % and the fine
+    range's repeat records give 68.7 % at en = 3 and 105 % at en = 4, so no en lands in 80 +- 10 % and the fine
     tracking figure (a stretch row) is withheld. Open: a supply-insensitive unit or half-weight chains.
 14. **Rail droop 20.0 % at tt with en = 23 (wide, 86 % of full scale).** Cause: the aggressor's current on the
     0.36 nH bench loop. At the plan's 20 % limit; printed by the system bench as droop_pct, no row gates it.

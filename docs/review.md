@@ -14,7 +14,7 @@ test or run that shows it, and what that run showed. Runs are schematic-level ng
 | D5 | bench loop needs 32 % droop | bench loop 0.05 nH + primary + 0.05 nH, 5 pF + 8 ohm decoupling | system bench droop_pct | 19.9 % at tt, 16.8 % slow_cold, 16.5 % slow_hot, 18.1 % fast_cold (run F of the README): within 20 %, at its edge at tt |
 | D6 | DC-coupled stacks do not fit 1.08 V | amp to range stage and range stage to driver through cap_cmim with rhigh to each gate's own bias (tau 10 us or more) | headroom ledger in README; transfer at slow_cold | ledger closes at slow_cold and slow_hot (README); wide rows met at slow_cold |
 | D7 | R-set poles fall x0.67 at slow_hot | poles to be budgeted at slow_hot | bandwidth rows at slow_hot | bw_wide_mhz 777 at slow_hot: **open** (signoff/pending) |
-| D8 | en fixed at typical | the system deck chooses en per corner and range from short repeat records, 80 +- 10 % of full scale; outside it no tracking figure | system bench prints en_wide, en_fine, peak_pct, peak_pct_fine | wide: en 23 / 38 / 50 / 9 at tt / slow_cold / slow_hot / fast_cold, peaks 72 to 87 %, all in the window; fine: in the window at slow_cold and slow_hot, not at tt (68.7 %) and fast_cold (62.6 %), where no fine tracking figure is printed (the aggressor's unit is too coarse, docs/failures.md 13; **open** for the fine range) |
+| D8 | en fixed at typical | the system deck chooses en per corner and range from short repeat records, 80 +- 10 % of full scale; outside it no tracking figure | system bench prints en_wide, en_fine, peak_pct, peak_pct_fine | wide: en 23 / 38 / 50 / 9 at tt / slow_cold / slow_hot / fast_cold, peaks 72 to 87 %, all in the window; fine: in the window at slow_cold and slow_hot, not at tt (68.7 % at en 3, 105.3 % at en 4) and fast_cold (62.6 % at en 1, 121.7 % at en 2), where no fine tracking figure is printed (the aggressor's unit is too coarse, docs/failures.md 13; **open** for the fine range) |
 | D9 | one-signed staircase droops into the fit | zero-mean alternating staircase; D1's fix | tests/transfer.test: drooping staircase keeps the slope within 1 % | passes; the same droop raises lin_*_pct to 8 %, so the alternating order protects the slope, not the linearity (noted by the test) |
 | D10 | LFSR locks up at reset | XNOR LFSR reset to all zeros (lock-up all ones); rst_n low for 8 clocks in the system bench | a throw-away Icarus bench printed a full period of 127; the committed logic bench is not built | **open** until tb/culdi_agg_tb.sv checks the full period (signoff/pending: logic/bench) |
 | D11 | range pole with the driver's load | C at the range stage's drains includes the follower; RD 400 ohm | ac bench on the whole chain | dominant pole near 1.07 GHz at tt; a block bench of culdi_range loaded by culdi_drv is not built (**open**) |
