@@ -7,9 +7,10 @@
 *   slow_cold : vcore=1.08, -40 C, mos_ss, res_wcs, cap_wcs
 *   slow_hot  : vcore=1.08, 125 C, mos_ss, res_wcs, cap_wcs
 *   fast_cold : vcore=1.32, -40 C, mos_ff, res_bcs, cap_bcs
-* Prints, per en, the band-limited peak di/dt of the primary current (mA/ns, rising
-* and falling), and the largest rail droop vcore - V(vagg, vssagg) in volts and % of
-* vcore, for repeat-mode records; then one random-mode record (en = 63, 300 ns).
+* Prints, per en (the enable word, in least units: a quarter of the former unit), the
+* band-limited peak di/dt of the primary current (mA/ns, rising and falling), and the
+* largest rail droop vcore - V(vagg, vssagg) in volts and % of vcore, for repeat-mode
+* records; then one random-mode record (en = 255, 300 ns).
 
 .param vcore=1.2
 .temp 27
@@ -24,13 +25,15 @@
 .options method=gear reltol=1e-4
 
 * Enable word and mode (changed by the control block with alterparam).
-.param en=63 mode=0
+.param en=255 mode=0
 .param en0={en-2*floor(en/2)}
 .param en1={floor(en/2)-2*floor(en/4)}
 .param en2={floor(en/4)-2*floor(en/8)}
 .param en3={floor(en/8)-2*floor(en/16)}
 .param en4={floor(en/16)-2*floor(en/32)}
 .param en5={floor(en/32)-2*floor(en/64)}
+.param en6={floor(en/64)-2*floor(en/128)}
+.param en7={floor(en/128)-2*floor(en/256)}
 
 * Rail: source, package (0.05 nH, 0.05 ohm), primary of the coil (0.26 nH, 0.14 ohm).
 Vcore vc 0 {vcore}
@@ -56,14 +59,18 @@ Ven2 e2s 0 {vcore*en2}
 Ven3 e3s 0 {vcore*en3}
 Ven4 e4s 0 {vcore*en4}
 Ven5 e5s 0 {vcore*en5}
+Ven6 e6s 0 {vcore*en6}
+Ven7 e7s 0 {vcore*en7}
 Ren0 e0s en0 1k
 Ren1 e1s en1 1k
 Ren2 e2s en2 1k
 Ren3 e3s en3 1k
 Ren4 e4s en4 1k
 Ren5 e5s en5 1k
+Ren6 e6s en6 1k
+Ren7 e7s en7 1k
 
-Xagg vagg vssagg clk rst_n mode en0 en1 en2 en3 en4 en5 trig culdi_agg
+Xagg vagg vssagg clk rst_n mode en0 en1 en2 en3 en4 en5 en6 en7 trig culdi_agg
 * trig drives a bench input (a stdcell buffer on the aggressor rails).
 Xtl trigb trig vagg vssagg sg13g2_buf_1
 
@@ -75,9 +82,14 @@ Lf ndi 0 1n
 Rf ndi 0 9.4248
 
 .control
+* the kit's Verilog-A devices (what the sign-off runs load from their .spiceinit)
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
 let vc_ = 0
-foreach e 0 1 2 8 32 54 63
+foreach e 0 1 4 16 64 128 216 255
   alterparam en = $e
   alterparam mode = 0
   reset
@@ -93,7 +105,7 @@ foreach e 0 1 2 8 32 54 63
   echo "RESULT repeat en=$e peak_rise=$&pkp_ mA/ns peak_fall=$&pkn_ mA/ns droop=$&drp V ($&drpc %)"
   destroy all
 end
-alterparam en = 63
+alterparam en = 255
 alterparam mode = 1
 reset
 rusage time
@@ -112,6 +124,6 @@ meas tran tr1 when v(trig)=0.5 rise=1
 meas tran tr2 when v(trig)=0.5 rise=2
 let trp = (tr2-tr1)*1e9
 echo "RESULT trig period $&trp ns (32 clocks = 128 ns)"
-echo "RESULT random en=63 peak_rise=$&pkp_ mA/ns peak_fall=$&pkn_ mA/ns droop=$&drp V ($&drpc %)"
+echo "RESULT random en=255 peak_rise=$&pkp_ mA/ns peak_fall=$&pkn_ mA/ns droop=$&drp V ($&drpc %)"
 .endc
 .end

@@ -1,32 +1,42 @@
 #!/usr/bin/env tclsh
-# post_system.tcl -- tracking of the whole circuit from the "system" bench.
+# post_system.tcl -- tracking of the whole circuit from the system benches.
 #
-# For each range R (wide, fine) reads in the run folder:
+# For each range R (wide and fine, or the one --range names) reads in the run folder:
 #   sys_ac_R.txt    ac format (f, re/im v(pin), f, re/im i_prim): fc = its -3 dB
 #                   frequency, by the code of post_ac.tcl
 #   sys_rand_R.txt  t, v(pin) [V], t, i_prim [A], t, v_agg [V] (aggressor rail minus
 #                   its ground), aggressor in random mode, uniform step
-#   sys_rep_R.txt   t, i_prim [A], repeat mode at the chosen setting
+#   sys_rep_R.txt   t, i_prim [A], repeat mode at the chosen setting; its band-limited
+#                   peak is taken over t >= rep-skip (the en_search.tcl code)
 # ref(t) = true di/dt (mA/ns) through one pole at fc. Fit pin(t) ~ g ref(t - d) by
 # least squares for d on a 1 ps grid in [0, maxdelay] over t >= skip, keeping the d
 # with the least residual; track_R = rms(pin/g - ref(t - d)). The tracking figure
 # is withheld (with a note; the exit status stays 0) when g <= 0 or when the band-limited peak of
 # the repeat record is not within 80 +- 10 % of full scale.
 #
-# usage: tclsh scripts/post_system.tcl [--dir RUNDIR] [--skip T] [--maxdelay 2e-9]
-#        [--vcore V]   (else env SIGNOFF_VCORE)
+# usage: tclsh scripts/post_system.tcl [--dir RUNDIR] [--range wide|fine|both] [--skip T]
+#        [--rep-skip T (default: --skip)] [--maxdelay 2e-9] [--vcore V]   (else env SIGNOFF_VCORE)
 # prints: track_wide track_fine (mA/ns rms), peak_pct peak_pct_fine (% FS),
 #         gain_sys_wide gain_sys_fine (mV per mA/ns), delay_wide_ps delay_fine_ps,
-#         droop_pct (max of (vcore - v_agg)/vcore over both judged records)
+#         droop_pct (max of (vcore - v_agg)/vcore over the judged records of the ranges read);
+#         with --range, those of that range alone
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set ::culdi::prog post_system
 
 if {![::culdi::attempt {
-    lassign [::culdi::getopts $argv {dir "" skip 0 maxdelay 2e-9 vcore ""}] opts pos
+    lassign [::culdi::getopts $argv {dir "" range both skip 0 rep-skip "" maxdelay 2e-9 vcore ""}] opts pos
     if {[llength $pos]} { ::culdi::fail "unexpected argument [lindex $pos 0]" }
     set dir      [::culdi::rundir $opts]
+    set ranges   [dict get $opts range]
+    switch -- $ranges {
+        both    { set ranges {wide fine} }
+        wide    - fine {}
+        default { ::culdi::fail "--range is wide, fine or both, not '$ranges'" }
+    }
     set skip     [::culdi::num --skip [dict get $opts skip] 0]
+    set repskip  [dict get $opts rep-skip]
+    set repskip  [expr {$repskip eq "" ? $skip : [::culdi::num --rep-skip $repskip 0]}]
     set maxdelay [::culdi::num --maxdelay [dict get $opts maxdelay] 0 1e-6]
     set vc [dict get $opts vcore]
     if {$vc eq "" && [info exists ::env(SIGNOFF_VCORE)]} { set vc $::env(SIGNOFF_VCORE) }
@@ -35,13 +45,13 @@ if {![::culdi::attempt {
 }]} { ::culdi::finish }
 
 set droops {}
-foreach range {wide fine} {
+foreach range $ranges {
     ::culdi::attempt {
         set fs [dict get $::culdi::FS $range]
         set fc [dict get [::culdi::ac_figures [file join $dir sys_ac_$range.txt]] f3db]
         ::culdi::note [format "%s: reference pole at %.5g MHz" $range [expr {$fc / 1e6}]]
 
-        set pct [expr {100.0 * [::culdi::band_peak [file join $dir sys_rep_$range.txt] $fc $skip] / $fs}]
+        set pct [expr {100.0 * [::culdi::band_peak [file join $dir sys_rep_$range.txt] $fc $repskip] / $fs}]
         ::culdi::figure [expr {$range eq "wide" ? "peak_pct" : "peak_pct_fine"}] $pct
 
         set file [file join $dir sys_rand_$range.txt]
@@ -79,7 +89,7 @@ foreach range {wide fine} {
         }
     }
 }
-if {[llength $droops] == 2} {
+if {[llength $droops] == [llength $ranges]} {
     ::culdi::figure droop_pct [tcl::mathfunc::max {*}$droops]
 }
 ::culdi::finish

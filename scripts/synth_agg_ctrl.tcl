@@ -4,7 +4,7 @@
 #   TMPDIR=/tmp yosys -c scripts/synth_agg_ctrl.tcl      (from the project root)
 #
 # Output: build/spice/culdi_agg_ctrl.spice with
-#   .subckt culdi_agg_ctrl vdd vss clk rst_n mode d0 d1 d2 d3 d4 d5 trig
+#   .subckt culdi_agg_ctrl vdd vss clk rst_n mode d0 d1 d2 d3 d4 d5 d6 d7 trig
 # Every instance's pins follow the kit's SPICE cell (.subckt line of
 # sg13g2_stdcell.spice), supplies included: the cells are read back as blackboxes
 # whose port lists are copied from those .subckt lines, so write_spice prints the
@@ -35,9 +35,10 @@ close $fout
 # Wrapper: scalar ports, supplies first, in the order the analog netlist uses.
 set fw [open $out/culdi_agg_ctrl_wrap.v w]
 puts $fw {module culdi_agg_ctrl (inout vdd, inout vss, input clk, input rst_n, input mode,
-  output d0, output d1, output d2, output d3, output d4, output d5, output trig);
+  output d0, output d1, output d2, output d3, output d4, output d5, output d6, output d7,
+  output trig);
   culdi_agg_ctrl_rtl u (.clk(clk), .rst_n(rst_n), .mode(mode),
-    .d({d5, d4, d3, d2, d1, d0}), .trig(trig));
+    .d({d7, d6, d5, d4, d3, d2, d1, d0}), .trig(trig));
 endmodule}
 close $fw
 

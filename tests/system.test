@@ -87,6 +87,48 @@ test system-skip-late {--skip beyond the record: fail} -body {
     list [expr {[dict get $r rc] != 0}] [t::has $r track_wide] [t::has $r track_fine]
 } -result {1 0 0}
 
+test system-range {--range: one range's files alone, that range's figures alone, in either range} -body {
+    set d [t::dir range]
+    set k [t::sysrange $d fine {fs 100.0 gain 1.0 fc 0.6e9 delay 211e-12 err 0.5 droop 0.03}]
+    set r [t::run post_system.tcl --dir $d --range fine {*}$S]
+    set d2 [t::dir range2]
+    set k2 [t::sysrange $d2 wide {fs 500.0 gain 0.2 fc 1.2e9 delay 137e-12 err 2.0 droop 0.05}]
+    set r2 [t::run post_system.tcl --dir $d2 --range wide {*}$S]
+    list [dict get $r rc] [t::near [t::fig $r track_fine] [dict get $k errrms] 0.02] \
+        [t::within [t::fig $r peak_pct_fine] 80 0.2] [t::within [t::fig $r droop_pct] 3.0 0.01] \
+        [t::has $r track_wide] [t::has $r peak_pct] \
+        [dict get $r2 rc] [t::near [t::fig $r2 track_wide] [dict get $k2 errrms] 0.02] \
+        [t::within [t::fig $r2 droop_pct] 5.0 0.01] [t::has $r2 track_fine]
+} -result {0 1 1 1 0 0 0 1 1 0}
+
+test system-range-missing {--range fine where only the wide files exist: fail, no figure} -body {
+    set d [t::dir rmiss]
+    t::sysrange $d wide {}
+    set r [t::run post_system.tcl --dir $d --range fine {*}$S]
+    list [expr {[dict get $r rc] != 0}] [dict size [dict get $r figs]]
+} -result {1 0}
+
+test system-range-bad {--range other than wide, fine or both: fail before any figure} -body {
+    set d [t::dir rbad]
+    t::sysset $d
+    set r [t::run post_system.tcl --dir $d --range wid {*}$S]
+    list [expr {[dict get $r rc] != 0}] [dict size [dict get $r figs]]
+} -result {1 0}
+
+test system-rep-skip {--rep-skip: an earlier full-scale peak of the repeat record is left out; without it, not} -body {
+    set d [t::dir repskip]
+    t::sysrange $d wide {}
+    # repeat record: 1.0 FS from 1 to 3 ns, then 0.8 FS from 6 to 9 ns
+    set t [t::times 6000 2e-12]
+    set i {}
+    foreach a [t::ramp $t 1e-9 3e-9 500.0] b [t::ramp $t 6e-9 9e-9 400.0] { lappend i [expr {$a + $b}] }
+    t::wrdata [file join $d sys_rep_wide.txt] [list $t $i]
+    set r1 [t::run post_system.tcl --dir $d --range wide --skip 0.5e-9 --rep-skip 5e-9 --vcore 1.2]
+    set r2 [t::run post_system.tcl --dir $d --range wide --skip 0.5e-9 --vcore 1.2]
+    list [t::within [t::fig $r1 peak_pct] 80 0.2] [t::has $r1 track_wide] \
+        [t::within [t::fig $r2 peak_pct] 100 0.2] [t::has $r2 track_wide]
+} -result {1 1 1 0}
+
 # --- peak.tcl ---
 
 proc peakfile {file t1 t2 rate {dt 2e-12} {n 6000}} {

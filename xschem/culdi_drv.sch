@@ -5,64 +5,95 @@ V {}
 S {}
 E {}
 T {culdi_drv: push-pull source follower onto the 50 ohm test pin (pad, bond wire, DC block, 50 ohm).
-Ports: vdd vss vg3 inp inn out. inp/inn: anti-phase drains of the range stage (about 600 ohm each).
-Gain from the follower gate to the 50 ohm: (gm_f + k*gm_s) / (gm_f + gmb_f + gds + 1/50 ohm), k = CS/(CS + Cgg_sink).
-k is set where the square-law error of the sink cancels the follower's own vgs(I) error (best linearity),
-which keeps the follower current swing near +-0.5 mA for +-2 mA into the load.} -200 -420 0 0 0.3 0.3 {}
+Ports: vdd vss vg3 inp inn out. inp/inn: anti-phase drains of range stage B (RD, 426 ohm at tt).
+The follower MF's gate is AC-coupled to inp and biased to vdd; the sink MS's gate is AC-coupled to inn and biased from vg3
+(design review D14: the sink pulls against the anti-phase input, so it takes a share of the load current off the follower).
+Gain to the 50 ohm: A3 = (cf gm_f + k gm_s) / (gm_f + gmb_f + 1/50 ohm + g_out), cf = CF/(CF + gate), k = CS/(CS + gate).
+Sizes set by: room for the sink at slow_cold, the load on range stage B's drains, A3 = 0.70 at tt (the plan's budget
+line, 0.64 to 0.75), 4.0 mA at tt; vg3 from the diode reference of culdi_bias (also in benches/drv_block.sp).} -200 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=vg3}
 C {ipin.sym} -200 -140 0 0 {name=p4 lab=inp}
 C {ipin.sym} -200 -120 0 0 {name=p5 lab=inn}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=out}
-T {follower: W=180u (90 x 2u), l=min: gm about 35 mS at 3.85 mA;
-width set by headroom: out sits at 0.54 V (tt), 0.36 V (ss, 1.08 V, -40 C), 0.43 V (ss, 125 C),
-enough for the sink's vdsat at the -100 mV peak; wider costs 0.41 fF/um of Cgd on the 600 ohm node} -40 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MF l=0.13u w=180u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MF follower: 160 um (80 fingers of 2 um), l = min, 25 uA/um at 4.0 mA (tt).
+Width set by the output's DC level at slow_hot: the follower's gate-source drop at 1.08 V, 125 C must leave the sink
+room under the 100 mV swing (doc/failures.md). inp sees Cgd (not bootstrapped) and the part of Cgs the output does
+not follow.} -40 100 0 0 0.2 0.2 {}
+T {Layout (layout/culdi_drv.tcl): two rows mirrored about the out bus, each the follower's fingers beside its sink's,
+all 2 um wide, with a dummy finger at each row end; the out bus runs between the rows to the pad side. The vg3 diode
+MR3 belongs at the sink's edge, in the sink's orientation, when culdi_bias is drawn.} -200 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MF l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gf}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {sink: N = 148 units of the vg3 diode (w=1u l=0.5u, 25 uA), 74 fingers of 2u
-(narrow fingers stay close to the 1u unit: 4u fingers ran 10 % hot);
-3.7 to 4.0 mA over corners, inside the 4.0 mA budget} 160 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MS l=0.5u w=148u ng=74 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS sink: 128 um (64 fingers of 2 um), l = min, 32 uA/um at 4.0 mA (tt); it mirrors MR3 of culdi_bias (1:35.6).
+Wide for room at slow_cold (62 mV at the full-scale peak, driver bench); CS was cut with the widening so that its AC
+current stays what it was (doc/failures.md). l = min for gm per input capacitance: inn sees k Cgs + (k + A3) Cgd.} 160 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MS l=0.13u w=128u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=gs}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-T {CF 3.75 pF: about 50 x the follower's
-gate load, so the gate keeps 97 % of inp;
+T {CF 2.4 pF (40 um square): many times the follower's effective gate load,
+so the gate keeps nearly all of inp and the cmim corner hardly moves it;
 bottom plate (MINUS) on the driven side} 360 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=gf}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=inp}
-T {CS 0.73 pF against about 0.55 pF of sink gate:
-k near 0.6 sets the sink's share (linearity optimum);
-it also keeps inn's load near 0.3 pF} 480 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CS model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+T {CS 0.12 pF (9 um square): k = CS / (CS + the sink's gate load). More k raises A3 but costs inn and the distortion
+(the sink's square law); the cmim corner moves k, the largest term of A3's spread.} 480 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CS model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l11 lab=gs}
 C {lab_pin.sym} 520 30 0 1 {name=l12 lab=inn}
-T {follower gate bias: rhigh to vdd, 4.2 Mohm total: tau = 16 us (12 us at 125 C);
-gate at vdd gives out the most headroom above the sink; a short first
-segment keeps the long strip's plate capacitance off the gate} 600 -180 0 0 0.2 0.2 {}
+T {RF1-RF5: follower gate bias, 1.8 mm of 0.5 um rhigh to vdd (5.3 Mohm; with CF, tau 13 us at 27 C).
+Drawn in segments growing away from the gate (20, 60, 180, 540, 1000 um): each kit rhigh puts half its plate
+capacitance at its ends, so short segments near the gate keep that capacitance off it (1 GHz input) and model
+the distributed strip; the gate's leakage (a fraction of a nA) drops about 1 mV across it.} 600 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 640 0 0 0 {name=RF1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -30 0 1 {name=l13 lab=gf}
 C {lab_pin.sym} 640 30 0 1 {name=l14 lab=rf1}
-C {sg13g2_pr/rhigh.sym} 720 0 0 0 {name=RF2 w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 0 0 0 {name=RF2 w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 1 {name=l15 lab=rf1}
 C {lab_pin.sym} 720 30 0 1 {name=l16 lab=rf2}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RF3 w=0.5e-6 l=700e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RF3 w=0.5e-6 l=180e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=rf2}
-C {lab_pin.sym} 800 30 0 1 {name=l18 lab=vdd}
-T {sink gate bias: rhigh from vg3, 11.8 Mohm: with CS + Cgg about 1.2 pF, tau = 14 us (11 us at 125 C);
-no DC current, so the sink mirrors vg3 exactly} 880 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=RS1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 1 {name=l19 lab=gs}
-C {lab_pin.sym} 900 30 0 1 {name=l20 lab=rs1}
-C {sg13g2_pr/rhigh.sym} 980 0 0 0 {name=RS2 w=0.5e-6 l=1970e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 -30 0 1 {name=l21 lab=rs1}
-C {lab_pin.sym} 980 30 0 1 {name=l22 lab=rs2}
-C {sg13g2_pr/rhigh.sym} 1060 0 0 0 {name=RS3 w=0.5e-6 l=1970e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1060 -30 0 1 {name=l23 lab=rs2}
-C {lab_pin.sym} 1060 30 0 1 {name=l24 lab=vg3}
+C {lab_pin.sym} 800 30 0 1 {name=l18 lab=rf3}
+C {sg13g2_pr/rhigh.sym} 880 0 0 0 {name=RF4 w=0.5e-6 l=540e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 -30 0 1 {name=l19 lab=rf3}
+C {lab_pin.sym} 880 30 0 1 {name=l20 lab=rf4}
+C {sg13g2_pr/rhigh.sym} 960 0 0 0 {name=RF5 w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -30 0 1 {name=l21 lab=rf4}
+C {lab_pin.sym} 960 30 0 1 {name=l22 lab=vdd}
+T {RS1-RS9: sink gate bias from vg3, 8.4 mm of 0.5 um rhigh in the same growing segments (25 Mohm, no DC current:
+the sink mirrors vg3). With CS and the sink's gate, about 0.3 pF, tau is about 7 us at 27 C. The sink's gate leakage
+drops a few mV across it.} 600 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 640 300 0 0 {name=RS1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 270 0 1 {name=l23 lab=gs}
+C {lab_pin.sym} 640 330 0 1 {name=l24 lab=rs1}
+C {sg13g2_pr/rhigh.sym} 720 300 0 0 {name=RS2 w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 270 0 1 {name=l25 lab=rs1}
+C {lab_pin.sym} 720 330 0 1 {name=l26 lab=rs2}
+C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RS3 w=0.5e-6 l=180e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 270 0 1 {name=l27 lab=rs2}
+C {lab_pin.sym} 800 330 0 1 {name=l28 lab=rs3}
+C {sg13g2_pr/rhigh.sym} 880 300 0 0 {name=RS4 w=0.5e-6 l=540e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 270 0 1 {name=l29 lab=rs3}
+C {lab_pin.sym} 880 330 0 1 {name=l30 lab=rs4}
+C {sg13g2_pr/rhigh.sym} 960 300 0 0 {name=RS5 w=0.5e-6 l=1520e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 270 0 1 {name=l31 lab=rs4}
+C {lab_pin.sym} 960 330 0 1 {name=l32 lab=rs5}
+C {sg13g2_pr/rhigh.sym} 1040 300 0 0 {name=RS6 w=0.5e-6 l=1520e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 270 0 1 {name=l33 lab=rs5}
+C {lab_pin.sym} 1040 330 0 1 {name=l34 lab=rs6}
+C {sg13g2_pr/rhigh.sym} 1120 300 0 0 {name=RS7 w=0.5e-6 l=1520e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 270 0 1 {name=l35 lab=rs6}
+C {lab_pin.sym} 1120 330 0 1 {name=l36 lab=rs7}
+C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=RS8 w=0.5e-6 l=1520e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 1 {name=l37 lab=rs7}
+C {lab_pin.sym} 1200 330 0 1 {name=l38 lab=rs8}
+C {sg13g2_pr/rhigh.sym} 1280 300 0 0 {name=RS9 w=0.5e-6 l=1520e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 270 0 1 {name=l39 lab=rs8}
+C {lab_pin.sym} 1280 330 0 1 {name=l40 lab=vg3}
