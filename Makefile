@@ -13,8 +13,9 @@ RANGE    ?= wide
 VDD      ?= 1.08
 CORNER   ?= slow
 TEMP     ?= -40
-# signoff sim uses every core it finds unless told; CI machines may have only two.
-JOBS     ?= $(shell nproc)
+# Parallel simulations: every core, at most six. On the 8-core machine the whole `make check` took 83.6 core-minutes
+# with six (11.8 minutes) and 107.1 with eight (15.2 minutes): eight ngspice runs at once slow each other (README).
+JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: all netlist logic gds merged layout-png typ corners mc crossings table layout test check clean
 
