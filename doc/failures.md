@@ -15,12 +15,11 @@ schematic-level ngspice runs unless stated.
 3. **Wide-range bandwidth 981 MHz at tt (limit 1000).** Cause: the range stage's drain node, RD = 480 ohm with the
    follower's 180 um gate and the stage's own drains, was the dominant pole. Fix: RD = 400 ohm and RSW = 290 ohm
    (same wide gain): 1064 MHz at tt (ac bench, `signoff sim ... ac --corner tt`).
-4. **Fine-range transfer 0.41 mV per mA/ns at tt (limit 0.80 to 1.20): open.** Cause: with the fine degeneration
+4. **Fine-range transfer 0.41 mV per mA/ns at tt (limit 0.80 to 1.20).** Cause: with the fine degeneration
    switched in, the range stage's gain is nearly gm x RD / 2, and the drop I x RD that the 1.08 V supply allows
-   (about 0.3 V at 27 C, x1.49 at slow_hot from rsil) caps gm x RD near 5 even at gm/Id of 17; the amplifier's gain
-   is capped the same way by its output's DC level. Two stages of such gain, times 0.93 x 0.78 for the coil divider
-   and the follower, give about 4 where the fine range needs 10. Not fixed in the first circuit; see
-   signoff/pending and docs/review.md.
+   caps gm x RD near 5; one range stage and the amplifier could not reach the fine range's chain gain of about 10.
+   Fixed in the revised chain: two instances of culdi_range behind a range-switched amplifier load (fine 0.87 to
+   1.03 over the four corners, schematic, run C of the README).
 
 ## Output driver (block bench `benches/drv_block.sp`)
 
@@ -52,11 +51,139 @@ schematic-level ngspice runs unless stated.
     the primary's di/dt needs about 200 mA of switched current; sixteen buf_16 supply about 60 mA. Dropped; the unit
     aggressor above stays.
 13. **One unit draws far more at fast_cold than the unit sizing predicted (64 against 15 mA/ns).** Cause: the units
-    were sized on a rail drooping under all 63 at once; one unit alone sees a stiff rail. Effect: at tt the fine
-    range's repeat records give 68.7 % at en = 3 and 105 % at en = 4, so no en lands in 80 +- 10 % and the fine
-    tracking figure (a stretch row) is withheld. Open: a supply-insensitive unit or half-weight chains.
-14. **Rail droop 20.0 % at tt with en = 23 (wide, 86 % of full scale).** Cause: the aggressor's current on the
-    0.36 nH bench loop. At the plan's 20 % limit; printed by the system bench as droop_pct, no row gates it.
+    were sized on a rail drooping under all 63 at once; one unit alone sees a stiff rail. The fine range's repeat
+    records then gave 68.7 % at en = 3 and 105 % at en = 4 at tt. Fixed in the revised aggressor: eight binary
+    chains whose least unit is a quarter unit (spice/culdi_agg.spice), so that both ranges land in 80 +- 10 %.
+14. **Rail droop 20.0 % at tt with en = 23 (wide, 86 % of full scale), then 20.1 % on the revised aggressor.** Cause:
+    the aggressor's current on the 0.36 nH bench loop. Fix: the en search aims at 75 +- 3 % of full scale on the
+    wide range, inside the 80 +- 10 % window, so the droop stays under 20 %.
 15. **The system deck's control loop lost its variables after the first transient.** Cause: a vector made by `let`
     belongs to the plot that was current then; a new transient makes a new plot. Fix: control variables kept with
     `set`, each `let` used in the plot where it was made.
+
+### Aggressor, revised (system benches)
+
+16. **A setting spread over several chains lost a third of its peak.** Cause: chains 1 and 2 peaked 150 and 100 ps
+    before chain 3, their tapers being less loaded. Fix: dummy inverters (outputs open) that give chains 0 to 2 the
+    load of two inv_8 tapers, so every chain's current peaks together (spice/culdi_agg.spice).
+17. **slow_cold system runs took twice as long as slow_hot.** Cause: at -40 C the nodes between off transistors of
+    the aggressor (gate stacks, flop internals) are so weakly tied that the solver re-pivots its matrix at nearly
+    every step. Fix: rshunt = 1e12 (1 pS from every node to ground) in the system decks (benches/system.inc).
+18. **m= on the instances of kit stdcells failed in signoff runs.** Fix: the aggressor's chains are drawn from the
+    kit's transistors, where m= is kept; the stdcells appear once each.
+
+## Revised gain chain: corners, headroom and mismatch (schematic, `signoff sim signoff/culdi.toml ...`)
+
+19. **Range-stage sinks in triode at slow_hot (-27 mV at the wide range's negative full-scale peak) once RD was
+    raised for the fine gain.** Cause: the range current from the constant-gm reference rises 37 % from slow_cold to
+    slow_hot, and RD's rsil part rises with temperature, so I x RD took the stack's room. Fix: sinks twice as wide
+    at half the current density with a quarter of the degeneration drop; RD almost all rppd (little temperature
+    slope), the temperature slope moved into the amplifier's load (all rsil), where there is room; gain moved from
+    the range stages to the amplifier; vg2 set where the pair and the sink have equal room. Ledger 52.5 mV at
+    slow_hot (run C).
+20. **A wider range pair (54 um) made headroom worse (-22 mV at slow_hot) and cut the wide bandwidth by 11 %.**
+    Cause: its lower Vgs raised the sources toward the drains, and its gate loads the amplifier and stage A. Dropped.
+21. **Moving gain from the range stages to the amplifier raised the linearity error at slow_cold to 2.76 % FS.**
+    Cause: for a fixed output swing a range stage's current modulation grows as its drop I x RD falls. Partly
+    undone; more degeneration in both ranges with more amplifier gain instead (2.33 and 2.40 % at slow_cold).
+22. **Driver sink without room at slow_cold (-16 mV) on the first driver; the direct fixes cost linearity.** A sink
+    three and four times as wide gave 30 and 57 mV but 3.2 and 4.2 % FS at slow_cold (a weaker-inversion sink under
+    the same coupling is more expansive); follower 240 um with sink 128 um gave 75 mV but 3.05 %. Fix: sink 128 um
+    with its coupling capacitor cut to 9 um, so that its AC current stays what it was: driver linearity 0.65 %,
+    room 62 mV at slow_cold.
+23. **The flipped-follower vg3 reference had a second state.** One mismatch sample (31 of the vg2/vg3 group) ran the
+    wide staircase from another operating point: gain 0.054 and a 148 mV offset at the pin. Cause: MFR3's source
+    follows vdd while vg3 (MR3's Vgs) does not, so MFR3 left saturation at tt and fast_cold once the wider sink's
+    lower density lowered vg3. Fix: a plain diode MR3 (3.6 um), whose Vds = Vgs now sits near the output's level;
+    one state only.
+24. **Replica loop phase margin 61 deg at fast_cold after its OTA was widened for matching.** Fix: CVG 28 x 28 um:
+    69 deg (stability bench, run C).
+25. **The constant-gm cell at L = 2 um (for matching) steepened the range current's temperature slope.** The slow_hot
+    to slow_cold current ratio went from 1.40 to 1.48; headroom at slow_hot fell to -6 mV and the fine product at
+    slow_cold to -10.6 %. Fix: its resistor moved toward rsil (RBS 82.9 um, RBH 0.72 um), the vr copy MPV trimmed to
+    412 um, vg2 re-centred.
+26. **Sinks and the vr diode at L = 0.5 um (for matching) cost 80 mV of headroom at slow_hot.** Cause: with less
+    channel-length modulation the sinks, at a lower Vds than the diode, carried more current. Reverted.
+27. **The crossings miss rows (open).** At ss with bcs resistors the amplifier's gain falls 18 to 30 %: its load is
+    rsil and its pair current comes from the bench's bias current, so gm x RL follows rsil's process spread; at ff,
+    125 C, 1.08 V the range stages leave saturation (-65 mV on the present circuit). doc/crossings.md; listed in signoff/pending.
+
+## Scripts (revised chain)
+
+28. **The contributor table printed inf for a group that leaves one range untouched.** Cause: when every sample
+    gives the same figure, signoff prints the value alone, with no range and no sigma, which the parser did not take.
+    Fix: scripts/mc_groups.tcl reads that form as sigma 0.
+
+## Layout (layout/*.tcl; DRC and LVS by `signoff run` on each block's analog configuration)
+
+29. **Long-channel units broke Metal2 spacing (culdi_amp, M2.b, 112 places).** The kit's generator gives devices
+    from L = 0.42 um a full-height via1 on every source/drain column, 0.105 um from the gate strip's Metal2. Fix: a
+    shorter column via on such devices (`sdcov`), and Metal3 tracks placed within the Metal2 that remains.
+30. **rppd and rhigh were no devices to LVS (all blocks).** Magic's GDS output gives them no EXTBlock (and rhigh no
+    nSD). Fix: each script writes a small mark cell of those layers for its resistor cells (measured on the
+    generator's own output, on the 5 nm grid) and reads it in before the one GDS write.
+31. **Nets shorted by a riser or a jog (culdi_amp rn to vcm; culdi_range t7 to t8, and sp to sn after a resize).**
+    Cause: a Metal2 or Metal3 link drawn through a field of other wiring whose positions it did not check; in the
+    range stage two Metal4 straps chosen from a list of x positions overlapped once RSP and RSF were resized. Fix:
+    links that cross a bus go up to Metal4; the straps fixed by the resistor band are placed first, every further
+    strap must clear all kept ones by 1.6 um, and the script stops otherwise. Checked on four resized netlists.
+32. **The extracted amplifier lost 40 % of its bandwidth on the first LVS-clean layout** (A1 pole 1.75 GHz against
+    2.89 GHz, tt): d1/d2 carried 194 fF of wiring each, 75 fF of it d1-d2 coupling. Fix: tracks and buses spread
+    (0.7 um and 0.9 um apart), no Metal2 on array source columns: 112 fF, pole 2.13 GHz against 2.82 GHz.
+33. **Extracted driver gain 4.7 % under the schematic** (A3 0.667 against 0.700 at tt). Cause: about half from
+    simulating every finger as its own device, half from wiring on the two gates (35 and 21 fF), mostly the contact
+    columns' fringe. Fix: follower and sink swapped so that each gate stack faces its bias resistor, contact columns
+    over half the finger width: A3 within its band with 0.6 % to spare at slow_hot.
+34. **Minimum areas, doubled vias, off-grid implants, dummy fingers overlapping their rows (all blocks).** Causes:
+    generator pads under minimum area at chain ends, via stacks restarting at via1 on the generator's own via1,
+    rhigh unit lengths off the 5 nm grid, a dummy width from the gate length instead of the finger pitch. Fix in each
+    script; the range stage's script stops with no GDS whenever Magic reports a CIF problem.
+35. **Block rows not measurable with the neighbours as configured cells.** signoff's analog kind refused a row whose
+    deck used cells with no layout. Fix: each block deck includes its neighbours' schematic netlists itself. The
+    driver's row needs the kit's analog pad, which the analog kind cannot take either way; that row stays a `tool:`
+    item in signoff/pending, with the same row on the extracted driver in signoff/culdi.toml.
+
+## Extracted core (signoff/culdi.toml)
+
+36. **The extracted core's transfer stopped with "timestep too small"** at the first di/dt corner at slow_cold and
+    fast_cold. Fix: abstol 0.1 nA in the sign-off options (the schematic figures move in the fifth digit).
+37. **The per-finger extracted netlists made the system decks too slow** (15.6 core-minutes for system_wide at
+    slow_cold). Fix: scripts/merge_fingers.tcl merges the parallel fingers of each extracted device with their
+    wiring capacitance kept (tests/merge_fingers.test); the merged amplifier gives the transfer within 0.1 %, the
+    merged range stage 1.4 % and 1.9 % more. The merged driver gave 10 % more gain and 3.19 % FS linearity against
+    2.19 % (its push-pull balance rests on the gate capacitances, which the two netlists model differently), so the
+    driver stays per finger.
+
+## Sources
+
+38. **A rewrite of the schematics' comment texts truncated all four .sch files** to their last text block; the
+    next `make netlist` wrote an empty culdi_bias. Cause: a text-replacement script that matched the wrong extent of
+    a multi-line text. Fix: the files were restored from the last simulated copy and the texts replaced by a parser
+    that matches each text's closing coordinates and checks that the count of components is unchanged; the netlists
+    were compared device by device with the simulated ones.
+
+## Extracted core, closing the rows
+
+Runs A1 to A3: `signoff sim signoff/culdi.toml transfer ledger` at the four corners and `... transfer --corner
+slow_cold --samples 40`, on the extracted amplifier, range stages and driver with the schematic bias.
+
+39. **The headroom ledger could not run on the extracted core**: its deck names the schematic's devices
+    (`@n.xtb.xdut.xrga.xma...`), which the extraction renumbers, so every run stopped with "no such device". Fix: the
+    ledger is a command bench, scripts/ledger.tcl, that finds each named device in the netlist it is given by its
+    model, gate and channel nets and runs the same deck (on the schematic it gives the deck's own figures to the
+    last digit, 52.54 mV at slow_hot). Measured then: 47.0 mV at slow_hot, range stage B's devices (the extracted
+    range stages have a little more gain, so more swing). Fix: vg2 lowered by a few mV (RG 27.5 um to 27.2 um), which
+    moves room from the range stages' sinks (55 mV) to their devices.
+40. **Mismatch yield on the extracted core 0.925 (37 of 40 at slow_cold; limit 0.95).** Three attempts:
+    - A1, the circuit as closed on the schematic (0.95 there): samples 12 and 22 fail on the fine gain (0.794 and
+      0.791 under 0.80; both ranges low together, a bias-current sample), sample 26 on the fine linearity (3.20 %).
+    - A2, RL 3 % longer (74.8 um to 77.2 um) to lift the fine gain: the gains pass, but the fine linearity error rose
+      0.09 % FS in every sample (the amplifier's own distortion on the fine range grows with its output swing), and
+      samples 3, 21 and 26 fail on it (3.08, 3.07, 3.31 %): 0.925 again. Reverted.
+    - A3, the constant-gm resistor moved toward rsil (RBS 82.9 um to 88.3 um of rsil, RBH 0.72 um to 0.5 um of
+      rhigh, the same value at 27 C), so the range current rises at cold against hot: fine gain at slow_cold 0.861 to
+      0.899 and 0.934 to 0.900 at slow_hot, fine linearity at slow_cold 2.36 to 2.34 %; only sample 26 fails (3.16 %):
+      **0.975**. An all-rsil resistor (tried first) overshot: fine 1.025 at slow_cold, 0.868 at slow_hot, and 44.6 mV
+      of headroom at slow_hot.
+    What is left: the gain's sigma (3.5 to 3.7 %) and the fine linearity's spread (sigma 0.31 % FS) stay over the
+    plan's 3 % and 0.2 % FS; the contributor table in doc/design_review.rst names the groups.
