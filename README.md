@@ -182,21 +182,31 @@ sign-off on the extracted core):
 
 | run | jobs | wall | user + sys | result |
 |---|---|---|---|---|
+| commit da4cf50 (README only after 1700ddd), clean clone | 6 | 13 min 56 s | 98.7 + 0.5 = 99.2 core-minutes | SIGNOFF OPEN (pending rows only), the same figures |
 | commit 1700ddd, clean clone (run E) | 6 | 12 min 27 s | 87.2 + 0.4 = 87.6 core-minutes | SIGNOFF OPEN (pending rows only) |
 | commit 99c17f2, first clean clone | 8 | 15 min 14 s | 106.6 + 0.5 = 107.1 core-minutes | SIGNOFF OPEN (pending rows only) |
 | commit 99c17f2, same clone rebuilt | 6 | 11 min 47 s | 83.2 + 0.4 = 83.6 core-minutes | SIGNOFF OPEN (pending rows only) |
 
-Eight ngspice runs at once cost more CPU time each than six on this machine, so `make check` runs at most six
-(JOBS; nproc below that). That rests on one run of each: an earlier eight-job `make check` in the work tree (with
-the layouts already built, on the circuit before its last two resistor changes) took 11 min 51 s and 84.7
-core-minutes, so part of the difference is the machine's own variation. The whole run stays within 30 minutes on 8 cores and within 100 core-minutes; a 2-core
-machine would take about 45 minutes of wall time. Nearly all of it is the system decks: eight of them (one a range at
-each corner), 457 to 542 s of CPU time each in run E (a deck at tt alone, with one other run beside it: 441 s).
-**The plan's 8 core-minutes a deck is missed by the wide deck at fast_cold (9.0 minutes in run E)**: its aggressor
-setting search needed four short records there (96, 33, 24, 26) against two or three elsewhere, and the extracted
-core (the range stages' 160 rhigh units of their bias resistors, the driver's 148 fingers and their wiring
-capacitance) costs more than the schematic: 570 to 692 s a deck in the eight-job run above, against 333 to 397 s
-for the schematic decks in an eight-job run (run S). The record itself stays 8 reset and 64 random clocks.
+`make check` runs at most six simulations at once (JOBS; nproc below that): the one clean-clone run with eight took
+107.1 core-minutes against 83.6 to 99.2 for the three with six. The machine's own variation is large, though: the
+same work took 83.6 to 99.2 core-minutes in those three runs, and an earlier eight-job `make check` in the work tree
+(layouts already built, circuit before its last two resistor changes) took 11 min 51 s and 84.7 core-minutes. Every
+six-job run stays within 30 minutes on 8 cores and within 100 core-minutes, the slowest with under 1 core-minute to
+spare; a 2-core machine would take 42 to 50 minutes of wall time.
+
+Nearly all of the cost is the system decks, eight of them (one a range at each corner). Their CPU time was 457 to
+542 s each in run E and 516 to 633 s in the last run; a deck at tt alone, with one other run beside it, took 441 s.
+**The plan's 8 core-minutes a deck is missed**: by the wide deck at fast_cold in run E (9.0 minutes), and by every
+deck in the last run (8.6 to 10.6 minutes). The wide deck at fast_cold needs four short search records (settings 96,
+33, 24, 26) against two or three elsewhere. The extracted core also costs more than the schematic: the range stages'
+160 rhigh units of their bias resistors, the driver's 148 fingers, and their wiring capacitance. In eight-job runs a
+deck took 570 to 692 s on the extracted core and 333 to 397 s on the schematic (run S). The record itself stays 8
+reset and 64 random clocks.
+
+The next step for the decks' cost was measured, not built: with the drawn bias resistors' 196 rhigh units replaced
+by plain resistors of the same value, the wide deck at fast_cold (run E's own deck, run by hand with ngspice beside
+the unchanged deck) took 350 s of CPU time instead of 455 s. A netlist step that writes the inner units of each long
+rhigh chain as one device would take most of that and keep the model's own resistor; it is not in the project yet.
 
 ### Open items
 
