@@ -83,12 +83,6 @@ if {![::culdi::attempt {
         }
         lappend o $table
     }
-    set text [join $o \n]\n
-    set out [dict get $opts out]
-    if {$out eq ""} {
-        puts -nonewline $text
-    } else {
-        set fh [open $out w]; puts -nonewline $fh $text; close $fh
-    }
+    ::culdi::write_text "[join $o \n]\n" [dict get $opts out]
 }]} { ::culdi::finish }
 ::culdi::finish

@@ -110,6 +110,15 @@ proc ::culdi::note {msg} {
     puts "note: [string map {= :} $msg]"
 }
 
+# A generated document: to the file out, or to stdout when out is empty.
+proc ::culdi::write_text {text out} {
+    if {$out eq ""} {
+        puts -nonewline $text
+    } else {
+        set fh [open $out w]; puts -nonewline $fh $text; close $fh
+    }
+}
+
 # --- reading ngspice wrdata files ----------------------------------------------
 
 # Read a wrdata file. kinds lists the vectors: r (real, 2 columns x v) or
