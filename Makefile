@@ -72,14 +72,19 @@ build/layout/%.gds: layout/%.tcl build/spice/%.spice
 	  { tail -20 build/layout/$*.magic.log >&2; echo "layout: magic failed on $<" >&2; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
-# The simulated netlists of the merged blocks (signoff/culdi.toml): signoff's extraction of the drawn block, each set
-# of parallel fingers written as one multi-finger device (scripts/merge_fingers.tcl).
-MERGED := culdi_amp culdi_range
+# The simulated netlists of the drawn blocks (signoff/culdi.toml): signoff's extraction of each drawn block; for the
+# amplifier and the range stage each set of parallel fingers written as one multi-finger device
+# (scripts/merge_fingers.tcl), and for the range stage and the driver the inner units of each long rhigh chain as fewer
+# devices graded from its ends (scripts/merge_chains.tcl; the amplifier has none, and its netlist passes through).
+MERGED  := culdi_amp culdi_range culdi_drv
+FINGERS := culdi_amp culdi_range
 merged: $(MERGED:%=build/merged/%.spice)
 
-build/merged/%.spice: build/layout/%.gds build/spice/%.spice scripts/merge_fingers.tcl
+build/merged/%.spice: build/layout/%.gds build/spice/%.spice scripts/merge_fingers.tcl scripts/merge_chains.tcl
 	signoff extract signoff/$*.toml $*
-	tclsh scripts/merge_fingers.tcl --in build/extracted/$*.spice --out $@
+	$(if $(filter $*,$(FINGERS)),tclsh scripts/merge_fingers.tcl --in build/extracted/$*.spice --out build/merged/$*.fingers.spice,\
+	  mkdir -p build/merged && cp build/extracted/$*.spice build/merged/$*.fingers.spice)
+	tclsh scripts/merge_chains.tcl --in build/merged/$*.fingers.spice --out $@
 
 # Draw the core, check each block's DRC, LVS and block row (kind analog), then rerun the corners on the extracted
 # core (signoff extracts the drawn blocks, capacitance only).
