@@ -47,6 +47,22 @@ typ: all
 	@echo "--- $(RANGE) range, tt:"
 	@grep -oE '(gain|lin|bw|track|en)_$(RANGE)[a-z_]*=[-0-9.e+]+|peak_pct(_$(RANGE))?=[-0-9.e+]+|droop_pct=[-0-9.e+]+' build/typ.log | sort -u
 
+# The real-number model (outside CI; model figures): the model bench at one corner into build/model (its fit from
+# the block runs, its staircase against the transistors'), then the long random-mode records on the model with that
+# run's parameter file (scripts/model_records.tcl: 10 us a range, tracking as the system benches define it).
+# MODEL_NETLIST= (empty) runs the bench on the extracted core, as CI does; the default is the schematic.
+MODEL_CORNER  ?= tt
+MODEL_NETLIST ?= --schematic
+.PHONY: model
+model: netlist
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 0 $(MODEL_NETLIST) -j 1 --out build/model/signoff | tee build/model/bench.log
+	cp build/model/signoff/spec/model/$(MODEL_CORNER)/culdi_model.params build/model/culdi_model.params
+	@mkdir -p build/model/records
+	tclsh scripts/model_records.tcl --params build/model/culdi_model.params --dir build/model/records | tee build/model/records.log
+	@echo "--- model figures (real-number model, corner $(MODEL_CORNER), parameters build/model/culdi_model.params):"
+	@grep -E '^model_(en|peak_pct|bw|gain|delay|track)_' build/model/records.log
+
 # The same at every corner of the specification.
 corners: all
 	@[ "$(RANGE)" = wide ] || [ "$(RANGE)" = fine ] || { echo "corners: RANGE is wide or fine" >&2; exit 1; }
@@ -120,6 +136,54 @@ table: all
 	   echo "netlists; do not edit. Each block is measured in the whole sensor, driven by the block before it and loaded"; \
 	   echo "by the one after. Signed changes are against tt; the products against the targets 0.20 and 1.00."; echo; } > doc/corner_table.md
 	tclsh scripts/corner_table.tcl --runs build/table/spec --corners $(TCORNERS) >> doc/corner_table.md
+
+# The datasheet (outside CI): doc/datasheet.md's generated tables and its PNGs (doc/ds_*.png), made by
+# scripts/datasheet.tcl and scripts/plot_*.gp (gnuplot) from the runs' own folders. DS_SCH: the schematic run of
+# transfer, ac, noise, power, ledger, startup, stability (four corners); DS_SYS_SCH: its system_wide and system_fine
+# run; DS_MC: the 40 mismatch samples; DS_EXT: an extracted run of every row (the folder of `make check`; its
+# figures are printed only while its netlists equal the present build's); DS_C: the datasheet benches' run
+# (`make datasheet-runs`). DS_*_RUN name the runs in the tables.
+DS_SCH      ?= build/signoff/r4s
+DS_SYS_SCH  ?= build/signoff/r4sys
+DS_MC       ?= build/signoff/r4mcs
+DS_EXT      ?= build/signoff/culdi
+DS_C        ?= build/signoff/C_ds
+DS_SCH_RUN  ?= S
+DS_EXT_RUN  ?= E
+DS_C_RUN    ?= C
+DS_CORNERS  ?= tt,slow_cold,slow_hot,fast_cold
+DS_BENCHES  := ds_rangestep ds_overload ds_powerup ds_noise ds_bias
+DS          := tclsh scripts/datasheet.tcl
+DSB         := build/datasheet
+
+.PHONY: datasheet datasheet-runs
+
+datasheet:
+	@mkdir -p $(DSB)
+	$(DS) runs --list "$(DS_SCH_RUN) $(DS_SCH) $(DS_SCH_RUN) $(DS_SYS_SCH) $(DS_SCH_RUN) $(DS_MC) $(DS_EXT_RUN) $(DS_EXT) $(DS_C_RUN) $(DS_C)" --out $(DSB)/runs.md
+	$(DS) table --sch $(DS_SCH) --sys $(DS_SYS_SCH) --mc $(DS_MC) --ext "$(DS_EXT)" --sch-run $(DS_SCH_RUN) --ext-run $(DS_EXT_RUN) --out $(DSB)/electrical.md
+	$(DS) mc --mc $(DS_MC) --run $(DS_SCH_RUN) --out $(DSB)/mismatch.md
+	$(DS) mc --mc $(DS_EXT) --run $(DS_EXT_RUN) --current 1 --out $(DSB)/mismatch_ext.md
+	$(DS) levels --sch $(DS_SCH) --run $(DS_SCH_RUN) --out $(DSB)/levels.md
+	$(DS) stated --dir $(DS_C) --run $(DS_C_RUN) --out $(DSB)/stated.md
+	$(DS) plotdata --sch $(DS_SCH) --sys $(DS_SYS_SCH) --noise $(DS_C) --out $(DSB)
+	for r in wide fine; do \
+	  gnuplot -e "dir='$(DSB)'; out='doc'; range='$$r'; run='$(DS_SCH_RUN)'" scripts/plot_transfer.gp || exit 1; \
+	  gnuplot -e "dir='$(DSB)'; out='doc'; range='$$r'; run='$(DS_SCH_RUN)'" scripts/plot_ac.gp || exit 1; done
+	gnuplot -e "dir='$(DSB)'; out='doc'; run='$(DS_SCH_RUN)'" scripts/plot_track.gp
+	gnuplot -e "dir='$(DSB)'; out='doc'; run='$(DS_C_RUN)'" scripts/plot_noise.gp
+	for p in runs levels electrical mismatch mismatch_ext stated; do $(DS) fill --doc doc/datasheet.md --part $$p --from $(DSB)/$$p.md || exit 1; done
+
+# The datasheet benches (corners/datasheet.toml, outside CI) on the schematic at every corner: run C.
+datasheet-runs: netlist
+	signoff sim corners/datasheet.toml $(DS_BENCHES) --corner $(DS_CORNERS) --schematic --samples 0 -j 2 --out $(DS_C) | tee build/datasheet_runs.log
+
+# The stock OpenROAD flow on the aggressor logic (flow/run.tcl through signoff: ORFS to routing and its KLayout DRC
+# in build/flow/spec, then the slow and fast corners timed with a 5 % derate). About 70 s on two cores.
+.PHONY: flow
+flow:
+	@mkdir -p build
+	signoff sim $(CONFIG) flow -j 2 --out build/flow | tee build/flow.log
 
 # The measurement scripts' own tests.
 test:

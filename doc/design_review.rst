@@ -116,9 +116,11 @@ netlists extracted by Magic with capacitance, fingers merged per device; the cor
      - high
      - XNOR LFSR reset to all zeros (lock-up is all ones); rst_n low for 8 clocks in the system benches; the
        system benches fail below 70 % peak
-     - system benches' peak_pct (run SYS); the logic bench that checks the full period of 127 is not built
-     - the records are not silent (peaks above 72 %); the full period is not yet checked by a bench
-     - **open** (signoff/pending: logic/bench)
+     - system benches' peak_pct (run SYS); the logic bench (run L, tb/culdi_agg_tb.sv) and its planted fault
+       (tests/faults/logic_lfsr_tap.patch)
+     - the records are not silent (peaks above 72 %); the logic bench sees 127 distinct states from reset, never all
+       ones, and the way out of all ones (failures 0); with a non-primitive tap it counts period 93 (failures 250)
+     - closed
    * - D11
      - the range stage's drain pole with the driver's load is 1.0 GHz, not 2.5
      - high
@@ -249,8 +251,9 @@ netlists extracted by Magic with capacitance, fingers merged per device; the cor
      - eight system records of 21 to 35 minutes
      - medium
      - at most 8 core-minutes a system deck: the aggressor's logic cut, en from one pre-run, saved nodes only
-     - system decks' time (run SYS, E)
-     - README, section Results (CI cost)
+     - system decks' time (run SYS, E); the graded rhigh chains of the extracted blocks (scripts/merge_chains.tcl)
+     - README, section Results (CI cost): 443 s against 522 s for the slowest deck by hand; CI's total is measured
+       there
      - see README
 
 Mismatch contributors (run G)

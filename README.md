@@ -157,6 +157,86 @@ current; at ff, 125 C, 1.08 V the range stage B leaves saturation (-65 mV); at s
 the linearity error reaches 3.04 to 3.55 %. The next step is to bias the amplifier's pair and bleed from the
 constant-gm current.
 
+### The real-number model (model/)
+
+model/culdi_model.sv is the sensor in real-number SystemVerilog, written as its equations: EMF = M di/dt from the
+primary current's samples; the secondary (L2, R2) into Rd with the capacitance across the amplifier's input; each
+stage (amplifier, range stage A, range stage B, driver with pad, bond wire and 50 ohm) a gain, a smooth tanh limit of
+its own level on each side and a pole pair, all bilinear at a fixed 10 ps step (each prewarped at its -3 dB
+frequency); the coupling capacitors' high-passes and the DC block; range selects each stage's gain, poles and limits.
+model/culdi_agg_model.sv is the aggressor's primary current: each toggle of an enabled chain puts its charge (2^k
+least units) into the primary, shaped by one pole and the rail's 1.7 GHz resonance (constants fitted once to the
+repeat record of an extracted tt system run).
+
+The `model` bench of signoff/culdi.toml (scripts/model_bench.tcl, benches/model_blocks.sp) fits the model at each
+corner from block runs through the corner's header and netlist: each block, wired from the leaves (not through
+spice/culdi.spice) and loaded by its next stage, gives its gain and poles from .ac and its limits from a 50 MHz sine
+rising to twice its full-scale input; the parameter file goes in the run's folder. It then runs the transfer
+staircase on the model in Icarus and on the transistors (its own run of benches/transfer.sp), fits both with
+scripts/post_transfer.tcl, and prints model.transfer_err_pct, the worse range's |model - transistors| / transistors.
+Run M (`signoff sim signoff/culdi.toml model --corner C --samples 0`, extracted core, this circuit):
+
+| corner | transfer_err_pct (limit 10) | model wide / fine | transistors wide / fine | CPU |
+|---|---|---|---|---|
+| tt | 1.43 | 0.1921 / 0.9944 | 0.1949 / 1.0081 | 52 s |
+| slow_cold | 1.48 | 0.1822 / 0.8923 | 0.1850 / 0.9044 | 59 s |
+| slow_hot | 1.59 | 0.1788 / 0.8904 | 0.1817 / 0.9029 | 55 s |
+| fast_cold | 1.63 | 0.1904 / 1.0342 | 0.1935 / 1.0506 | 57 s |
+
+On the schematic at tt (`make model`) it is 0.71 % (model 0.1947 / 1.0059, transistors 0.1961 / 1.0127, the same as
+run S). The model's own bandwidth at tt (schematic fit) is 1577 MHz (wide) and 952 MHz (fine) against run S's 1431
+and 924 MHz: each block is fitted from a 100 ohm source, not from the block before it, which moves the poles a little
+and not the gain that the row compares.
+
+**Long records (`make model`, model figures, schematic fit at tt):** 10 us of the aggressor in random mode on each
+range (2500 clocks, the LFSR's 127-clock period about 20 times), the pin against true di/dt through one pole at the
+model's bandwidth after a least-squares gain and delay fit, as the system benches do:
+
+| range | en | band-limited peak (% FS) | tracking error (mA/ns rms) | gain (mV per mA/ns) | delay (ps) |
+|---|---|---|---|---|---|
+| wide | 59 | 79.8 | 2.31 | 0.1978 | 137 |
+| fine | 15 | 78.2 | 0.91 | 0.923 | 184 |
+
+`make model` took 2 min 48 s (20 s the bench, about 75 s a range). The planted fault tests/faults/model_drv_crossed.patch
+crosses range stage B's outputs into the driver in spice/culdi.spice, a slip above the leaves that no block's fit
+sees: in a patched copy at tt (schematic) the transistors read -0.1961 and -1.0136 while the model stays positive,
+and transfer_err_pct is 199.3 %.
+
+### The aggressor logic and the stock flow (tb/, flow/)
+
+The `logic` bench (scripts/logic_bench.tcl, no corners: RTL, a gate netlist and a model) runs two Icarus benches.
+tb/culdi_agg_tb.sv drives the model (aggressor and sensor, tests/cases/model_tt_fit.params: a copy of the fitted tt
+file) from rtl/culdi_agg_ctrl.sv and counts failures: reset values; repeat mode toggling every chain every clock; random
+mode against a reference LFSR (x^7 + x^6 + 1, XNOR), its 127 distinct states, never all ones, and its way out of the
+all-ones state that repeat mode can leave; trig at clk/32, high for 16; en = 0 leaves the pin quiet, chain k alone
+swings 2^k times chain 0 (within 15 %, k = 1 to 5) and more up to chain 7; the fine range swings 3.0 to 7.0 times the
+wide range for the same en (3.42 with the fitted model: the fine range's narrower band). tb/culdi_agg_reset_tb.sv
+checks every output for X or Z from power-up once rst_n is asserted, on the RTL and on Yosys's sg13g2_stdcell netlist
+with the kit's Verilog cell models (a zero-delay functional run: the models' delays are 0). Run L (`signoff sim
+signoff/culdi.toml logic`): failures 0, reset_unknown 0 (RTL 0, gates 0), 8 s of CPU time. The planted fault
+tests/faults/logic_lfsr_tap.patch takes the second tap from d[4] (x^7 + x^5 + 1, not primitive): period 93, failures
+250 in a patched copy.
+
+The `flow` bench (flow/run.tcl, flow/config.mk, flow/constraint.sdc) runs the kit's stock OpenROAD flow ($FLOW_HOME,
+platform ihp-sg13g2) on culdi_agg_ctrl at 250 MHz through routing and its KLayout DRC, repairing at the slow and fast
+Liberty corners (CORNERS = slow fast, hold margin 50 ps), then times the routed design with OpenRCX parasitics at the
+slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) corner one at a time with a 5 % derate (early 0.95, late 1.05).
+Run F (`make flow`): routing DRC 0, antenna 0, other DRC 0, so violations 0; setup slack 2.226 ns (slow) and 2.714
+ns (fast), hold slack 0.290 ns (slow) and 0.065 ns (fast); 72 s wall, 105 s CPU on two cores. The kit's DRC deck also
+reports 15 whole-die density markers (metal and active fill densities) on the 0.01 mm2 block, which a die's fill, not
+a block, meets; they are printed apart (drc_chip_density) and not counted as violations (doc/failures.md 45).
+
+### Datasheet
+
+doc/datasheet.md: what the IP is, its block diagram, pins, the electrical table (min, typ and max over the four
+corners, schematic and extracted columns, each with its run), mismatch statistics, the main curves (transfer and its
+fit, |H(f)| at each corner, a tracking record, the noise density, the drawn blocks) and figures measured and stated but
+not gated (run C, `make datasheet-runs`, schematic: range-change settling, recovery from 150 % of full scale held for
+2 ns, power-up, output noise, and the transfer against the bias current, its source resistance and the range pin's
+level), with what the chip must provide. `make datasheet` regenerates its tables and PNGs (scripts/datasheet.tcl and
+scripts/plot_*.gp with gnuplot, Debian's gnuplot-nox; outside CI) from the runs' folders, and prints a run's figures
+only while the netlists it simulated equal the present build's.
+
 ### The drawn core
 
 | block | script | size | DRC, LVS | block row (own configuration) |
@@ -203,16 +283,22 @@ deck in the last run (8.6 to 10.6 minutes). The wide deck at fast_cold needs fou
 deck took 570 to 692 s on the extracted core and 333 to 397 s on the schematic (run S). The record itself stays 8
 reset and 64 random clocks.
 
-The next step for the decks' cost was measured, not built: with the drawn bias resistors' 196 rhigh units replaced
-by plain resistors of the same value, the wide deck at fast_cold (run E's own deck, run by hand with ngspice beside
-the unchanged deck) took 350 s of CPU time instead of 455 s. A netlist step that writes the inner units of each long
-rhigh chain as one device would take most of that and keep the model's own resistor; it is not in the project yet.
+The step for the decks' cost is now built: scripts/merge_chains.tcl writes the inner units of each long rhigh bias
+chain of the extracted range stage and driver (186 units) as 28 kit rhigh devices whose unit counts double from each
+end of the chain, with the lost heads given back as length (`make merged`). By hand at fast_cold, the extracted wide
+deck against the same deck with every unit as extracted, side by side: 443 s against 522 s of CPU time, system gain
+0.1817 against 0.1820 mV per mA/ns, tracking 3.34 against 3.35 mA/ns; the transfer within 0.2 % and 0.01 % FS. A
+first version with each chain's inner units as one device was faster (364 s) but put the chain's own capacitance
+beside the driver's sink gate and cut the pin's gain at 20 MHz by 10 % (doc/failures.md 41).
 
 ### Open items
 
-`signoff/pending` is the one list: the driver's own row (tool:), the model, logic and flow rows and parts of the
-next step (not built yet), and the six crossings. Design failures and their fixes are in doc/failures.md; every
-review finding with its run and result in doc/design_review.rst.
+`signoff/pending` is the one list: the driver's own row (tool:: the analog kind cannot take the kit's pad; the same
+row stands on the extracted driver in signoff/culdi.toml and is met) and the six crossings, each with its figures,
+cause and next step. The crossings are open design work, not rows shown out of reach: the next step (the amplifier's
+pair and bleed biased from the constant-gm current) is analysed but not built, and two crossings are not analysed.
+Design failures and their fixes are in doc/failures.md; every review finding with its run and result in
+doc/design_review.rst.
 
 ## Set-up and use
 
@@ -221,18 +307,27 @@ On a fresh machine, two commands do all the set-up and run the work:
     make typ RANGE=wide     # the main job: transfer, bandwidth and tracking of one range at tt (extracted core)
     make check              # all that CI runs: netlists, synthesis, layouts, tests, the sign-off, then signoff/pending
 
-`make typ RANGE=fine` does the same for the fine range. Other targets: `make corners RANGE=wide|fine` (the same at
-every corner), `make mc VDD=1.08 CORNER=slow TEMP=-40` (the fixed-seed 40-sample mismatch set), `make layout` (draws
-the core, checks each block's DRC, LVS and row, then reruns the corners on the extracted core), `make layout-png`,
-`make table` and `make crossings` (outside CI, schematic), `make netlist`, `make logic`, `make test`. `make model`
-comes with the real-number model (signoff/pending). `signoff sim` uses the extracted blocks once `make` has drawn
+`make typ RANGE=fine` does the same for the fine range. The specification's commands:
+
+    make typ RANGE=wide                      # transfer, bandwidth and tracking of one range at tt
+    make corners RANGE=fine                  # the same at every corner
+    make mc VDD=1.08 CORNER=slow TEMP=-40    # the fixed-seed 40-sample mismatch set
+    make layout                              # draw the core, DRC, LVS and each block's row, then the corners extracted
+    make model                               # fit the model at a corner (MODEL_CORNER, default tt), compare it with the
+                                             # transistors, then the 10 us random records on the model
+
+Other targets: `make flow` (the stock OpenROAD flow bench), `make datasheet` and `make datasheet-runs` (outside CI),
+`make layout-png`, `make table` and `make crossings` (outside CI, schematic), `make netlist`, `make logic` (the
+aggressor logic's synthesis), `make merged`, `make test`. `signoff sim` uses the extracted blocks once `make` has drawn
 them; add `--schematic` for the schematic.
 
-**Tools the project needs:** ngspice 45, xschem, Magic, netgen, KLayout, Yosys, Icarus Verilog, tclsh 8.6 with
-tcltest and tcllib, the IHP SG13G2 kit under PDK_ROOT, and **`signoff`**, the project's tested sign-off command. Its
-last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is listed in
-signoff/pending. `.ci/run` installs the Debian packages it uses (make, patch, tcl8.6, tcllib), checks that the other
-tools are on PATH, and runs `make check`.
+**Tools the project needs:** ngspice 45, xschem, Magic, netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the
+stock flow (OpenROAD-flow-scripts in $FLOW_HOME, default /opt/orfs/flow, platform ihp-sg13g2), python3 (the flow's
+own scripts), tclsh 8.6 with tcltest and tcllib, the IHP SG13G2 kit under PDK_ROOT, gnuplot (Debian's gnuplot-nox;
+`make datasheet` only), and **`signoff`**, the project's tested sign-off command. Its last line is the verdict: only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is listed in signoff/pending. `.ci/run`
+installs the Debian packages it uses (make, patch, tcl8.6, tcllib), checks that the other tools and the flow are
+there, and runs `make check`.
 
 ## Layout of the repository
 
@@ -243,13 +338,20 @@ tools are on PATH, and runs `make check`.
 - `layout/`: one Magic Tcl script a drawn block.
 - `rtl/culdi_agg_ctrl.sv`: the aggressor's control logic; `scripts/synth_agg_ctrl.tcl` maps it to sg13g2_stdcell with
   Yosys and writes its SPICE into build/ at build time.
+- `model/`: the real-number model (culdi_model.sv, the sensor; culdi_agg_model.sv, the aggressor's primary current)
+  and its two Icarus benches (the transfer staircase, the long random record).
+- `tb/`: the aggressor logic's self-checking bench around the model and its reset test.
+- `flow/`: the stock OpenROAD flow's configuration, constraints and the script that runs it and reads its reports.
 - `benches/`: plain ngspice decks: transfer, ac, noise, power, system_wide and system_fine (with system.inc), ledger,
   startup, rangestep, blocks (each block in the chain), drv_block, amp_block and range_block (the blocks' own rows),
-  agg_char.
+  agg_char, model_blocks (the model's block fits), and ds_* (the datasheet's stated figures, outside CI).
 - `scripts/`: the measurement scripts and commands in Tcl (ledger.tcl, loopgain.tcl, merge_fingers.tcl,
-  corner_table.tcl, crossings.tcl, mc_groups.tcl, ...) and layout_png.py (KLayout); `tests/`: their tcltest tests
+  merge_chains.tcl, model_bench.tcl, logic_bench.tcl, datasheet.tcl, corner_table.tcl, crossings.tcl, ...),
+  layout_png.py (KLayout) and plot_*.gp (gnuplot); `tests/`: their tcltest tests
   (`make test`), `tests/cases/` (inputs written here) and `tests/faults/` (the planted faults).
 - `signoff/`: culdi.limits.toml (the locked corners and rows, unchanged), culdi.toml (benches, cells, faults),
   culdi_amp.toml, culdi_range.toml, culdi_drv.toml (the drawn blocks' analog configurations), pending.
-- `corners/crossings.toml`: the six crossing corners, outside CI.
-- `doc/`: design_review.rst, failures.md, corner_table.md and crossings.md (generated), the layout PNGs.
+- `corners/crossings.toml`: the six crossing corners; `corners/datasheet.toml`: the datasheet's benches; both outside
+  CI.
+- `doc/`: datasheet.md (its tables generated) and its PNGs, design_review.rst, failures.md, corner_table.md and
+  crossings.md (generated), the layout PNGs.

@@ -187,3 +187,51 @@ slow_cold --samples 40`, on the extracted amplifier, range stages and driver wit
       of headroom at slow_hot.
     What is left: the gain's sigma (3.5 to 3.7 %) and the fine linearity's spread (sigma 0.31 % FS) stay over the
     plan's 3 % and 0.2 % FS; the contributor table in doc/design_review.rst names the groups.
+
+## CI cost, model, logic and flow
+
+41. **The extracted driver's bias chains written as one device changed the driver's gain at 20 MHz by 10 %.** To cut
+    the system decks' time, scripts/merge_chains.tcl first wrote the inner units of each long rhigh chain (range
+    stage: 40 units a chain; driver: 55 and 51) as one kit rhigh. Runs by hand at fast_cold on the extracted core,
+    each against the same deck with the units as extracted: the wide transfer fell 1.1 % and its linearity error rose
+    0.17 % FS; the system deck's gain fell from 0.182 to 0.167 and its tracking error rose from 3.35 to 3.92 mA/ns.
+    Cause: the driver's sink-gate chain (24 Mohm) then put half of the chain's own distributed capacitance (the kit
+    model's) 30 kohm from the gate, where it loads the coupling capacitor in band: |H(20 MHz)| fell 10 %. Eight equal
+    devices still moved the wide transfer 0.7 %. Fix: the inner units are cut into groups whose counts double from
+    each end (1, 2, 4 ... units), so the capacitance near each end stays where it was drawn: transfer +0.2 %,
+    linearity +0.01 % FS, the system deck's gain 0.1817 against 0.1820 and tracking 3.34 against 3.35 mA/ns, in 443 s
+    of CPU time against 522 s.
+42. **The logic bench's LFSR reference had no lock-up guard** and so counted false misses from the all-ones state.
+    Fix: the reference forces the new bit to 0 from all ones, as the RTL does (its header says why).
+43. **The logic bench did not start random mode from reset**: its reset task left mode as it was, so "random from
+    reset" began from all ones after one clock of repeat mode. Fix: mode is set while rst_n is low.
+44. **The logic bench took 27.6 s** (the models step every 10 ps through 6.2 us). Fix: shorter windows (4 clocks to
+    settle, 4 measured; LFSR runs of 128 clocks) and trig watched throughout instead of in runs of its own: 7.2 s.
+45. **The stock flow's KLayout DRC reported 15 markers on the aggressor logic, all whole-die density rules** (AFil,
+    GFil, Metal1 to Metal5 and TopMetal fill densities, which the kit's deck runs under its own density switch); the
+    flow's own metal fill (USE_FILL = 1) still left 13. Cause: a 0.01 mm2 block cannot meet a die's fill densities;
+    the chip's fill does. Handling: flow/run.tcl counts routing, antenna and the deck's other rules as violations and
+    prints the density markers apart (drc_chip_density); the README says so.
+46. **Datasheet power-up bench with the kit's pad cell did not finish**: ngspice's time step stalled after the supply
+    ramp, and the 800 us record did not end within 30 minutes at tt. Fix: the pad is its capacitance (about 1 pF), as
+    in the start-up bench; 500 us take 3 s.
+47. **Datasheet noise bench read the wide range's plots for the fine range** (the second .noise writes noise3 and
+    noise4; the deck read noise1 and noise2), so both ranges showed the same figures. Fix: the fine range reads its
+    own plots.
+48. **A control vector named `out` shadowed the node `v(out)`** in the datasheet's power-up bench, so the driver's DC
+    level read 0. Fix: renamed; the same latent name in the range-change bench too.
+49. **`h[0]` after a one-point .ac failed ("indexing a scalar")** in the datasheet's bias bench. Fix: `let hv = h`.
+50. **The aggressor model's charge was 53 times too small** (a 1.5 mA peak instead of 78 mA): the first constants
+    divided the fitted charge by en although the chain weights already held it. A first Icarus run showed it; fixed.
+51. **The aggressor model's pulse without the rail's resonance** left 3.7 mA rms of error on a 6.1 mA rms record: the
+    primary current rings at 1.7 GHz (package, primary, the 5 pF and 8 ohm decoupling). Fix: a resonant second order
+    after the pulse's pole; 1.3 of 13.0 mA rms on the repeat record (extracted tt system run).
+52. **The coil's capacitance fitted from the -3 dB point alone** has two roots at tt (0.145 and 0.76 pF). Fix: a complex
+    least-squares fit over the band (0.24 pF).
+53. **The limit fit took offset and slope from a straight line over the small-signal third**, which one-sided
+    compression biased; its known-answer test failed. Fix: a cubic fit.
+54. **The model stopped at fast_cold on the extracted core**: range stage B's fit gave a second pole near 830 GHz, and
+    prewarping at its natural frequency (61 GHz) failed the model's step check. Fix: each stage prewarped at its own
+    -3 dB frequency; transfer_err_pct 1.63 % there.
+55. **The model bench took 80 s a corner**, 54 s of it a 150 ns sweep at 20 MHz for the limits. Fix: 60 ns at 50 MHz;
+    52 s in all at tt (extracted), transfer_err_pct 1.19 % to 1.43 %.
