@@ -31,38 +31,46 @@ A1 = 3.0 / 7.2, G = 1.43 / 2.11 a range stage and A3 = 0.70 (wide / fine, tt; do
 
 ## Results
 
-Two runs of the same circuit (commits 99c17f2 to 1700ddd change no circuit; later commits change documents only):
+Two runs of the same circuit:
 
 - **S**, the schematic: `signoff sim signoff/culdi.toml transfer ac ledger noise power startup stability rangestep
   --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --schematic`, the same with `system_wide system_fine`, and
-  `signoff sim signoff/culdi.toml transfer --corner slow_cold --samples 40 --schematic` (mismatch).
-- **E**, the extracted core: the clean-clone `.ci/run` of commit 1700ddd (`make check`, whose `signoff run
-  signoff/culdi.toml` judges every row on the drawn blocks; the first row of the CI cost table below). culdi_amp, both culdi_range instances and culdi_drv are extracted by signoff from
-  their layouts (Magic, capacitance only; the amplifier's and the range stage's fingers merged per device by
-  scripts/merge_fingers.tcl, the driver's left per finger); culdi_bias is not drawn and stands as its schematic, and
-  there is no top-level layout, so the wiring between the blocks is not in these figures.
+  `signoff sim signoff/culdi.toml transfer --corner slow_cold --samples 40 --schematic` (mismatch); made at commit
+  99c17f2, whose leaf schematics the present ones equal.
+- **E**, the extracted core: the clean-clone `.ci/run` of commit 118f18a (`make check`, whose `signoff run
+  signoff/culdi.toml` judges every row on the drawn blocks; the first row of the CI cost table below). culdi_amp, both
+  culdi_range instances and culdi_drv are extracted by signoff from their layouts (Magic, capacitance only; the
+  amplifier's and the range stage's fingers merged per device by scripts/merge_fingers.tcl, the driver's left per
+  finger; the range stage's and the driver's rhigh bias chains graded by scripts/merge_chains.tcl); culdi_bias is not
+  drawn and stands as its schematic, and there is no top-level layout, so the wiring between the blocks is not in
+  these figures. signoff's own report calls every row of this run "met on the schematic", since culdi_bias and the
+  pad are simulated from their schematics.
 
-Each cell is S / E. Limits are the specification's; "own row" marks rows of this project's configuration.
+Each cell is S / E. Limits are the specification's; "own row" marks rows of this project's configuration. The model,
+logic and flow rows are in sections below.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| transfer, wide (mV per mA/ns) | 0.16 to 0.24 | 0.1961 / 0.1943 | 0.1862 / 0.1839 | 0.1838 / 0.1812 | 0.1933 / 0.1931 |
-| transfer, fine (mV per mA/ns) | 0.80 to 1.20 | 1.013 / 1.005 | 0.909 / 0.899 | 0.914 / 0.900 | 1.047 / 1.048 |
-| linearity, wide (% FS) | at most 3 | 1.65 / 1.48 | 2.26 / 2.16 | 1.62 / 1.45 | 1.28 / 1.16 |
-| linearity, fine (% FS) | at most 3 | 1.97 / 1.84 | 2.38 / 2.34 | 1.66 / 1.53 | 1.72 / 1.64 |
-| -3 dB bandwidth, wide (MHz) | at least 1000 | 1431 / 1596 | 1342 / 1476 | 1305 / 1461 | 1491 / 1648 |
-| -3 dB bandwidth, fine (MHz) | at least 400 (stretch 700) | 924 / 873 | 907 / 855 | 780 / 731 | 1040 / 994 |
-| noise, wide (mA/ns rms) | at most 3 | 1.66 / 1.68 | 1.45 / 1.45 | 1.87 / 1.90 | 1.56 / 1.58 |
-| sensor power (mW) | at most 16 at tt | 15.50 / 15.37 | 11.46 / - | 12.75 / - | 19.21 / - |
-| tracking error, wide (mA/ns rms) | at most 6 | 2.50 / 2.59 | 2.00 / 2.16 | 2.16 / 2.43 | 3.32 / 3.35 |
-| tracking error, fine (mA/ns rms) | stretch: at most 2 | 1.63 / 1.98 | 1.37 / 1.62 | 1.20 / 1.48 | 1.85 / 2.15 |
-| headroom, least Vds - Vdsat (mV) | at least 50 at slow_cold, slow_hot | 100.5 / - | 59.5 / 69.0 | 52.5 / 51.6 | 135.4 / - |
+| transfer, wide (mV per mA/ns) | 0.16 to 0.24 | 0.1961 / 0.1949 | 0.1862 / 0.1850 | 0.1838 / 0.1817 | 0.1933 / 0.1935 |
+| transfer, fine (mV per mA/ns) | 0.80 to 1.20 | 1.013 / 1.008 | 0.909 / 0.904 | 0.914 / 0.903 | 1.047 / 1.051 |
+| linearity, wide (% FS) | at most 3 | 1.65 / 1.48 | 2.26 / 2.15 | 1.62 / 1.45 | 1.28 / 1.16 |
+| linearity, fine (% FS) | at most 3 | 1.97 / 1.85 | 2.38 / 2.34 | 1.66 / 1.53 | 1.72 / 1.64 |
+| -3 dB bandwidth, wide (MHz) | at least 1000 | 1431 / 1604 | 1342 / 1482 | 1305 / 1469 | 1491 / 1657 |
+| -3 dB bandwidth, fine (MHz) | at least 400 (stretch 700) | 924 / 878 | 907 / 858 | 780 / 735 | 1040 / 999 |
+| noise, wide (mA/ns rms) | at most 3 | 1.66 / 1.69 | 1.45 / 1.45 | 1.87 / 1.90 | 1.56 / 1.59 |
+| sensor power (mW) | at most 16 at tt | 15.50 / 15.45 | 11.46 / - | 12.75 / - | 19.21 / - |
+| tracking error, wide (mA/ns rms) | at most 6 | 2.50 / 2.60 | 2.00 / 2.17 | 2.16 / 2.43 | 3.32 / 3.34 |
+| tracking error, fine (mA/ns rms) | stretch: at most 2 | 1.63 / 1.99 | 1.37 / 1.63 | 1.20 / 1.49 | 1.85 / 2.16 |
+| headroom, least Vds - Vdsat (mV) | at least 50 at slow_cold, slow_hot | 100.5 / - | 59.5 / 63.9 | 52.5 / 51.8 | 135.4 / - |
 | bias start-up, 1 us ramp (us) | (own row) | 0.32 / 0.32 | 0.48 / 0.48 | 0.57 / 0.57 | 0.10 / 0.08 |
 | replica loop phase margin (deg) | (own row) | 71.4 / 71.5 | 70.4 / 70.5 | 75.0 / 75.1 | 69.3 / 69.3 |
 | replica loop gain margin (dB) | (own row) | 27.7 / 27.5 | 26.9 / 26.7 | 31.4 / 31.2 | 25.0 / 24.7 |
 | constant-gm loop gain margin (dB) | (own row) | 27.8 / 27.8 | 29.1 / 29.1 | 25.4 / 25.4 | 30.2 / 30.2 |
-| driver gain A3 (V/V) | 0.637 to 0.749 (block budget) | - / 0.672 | - / - | - / 0.641 | - / 0.685 |
+| driver gain A3 (V/V) | 0.637 to 0.749 (block budget) | - / 0.672 | - / - | - / 0.640 | - / 0.684 |
 | mismatch yield, 40 samples (fraction passing) | at least 0.95 | | 0.975 / 0.975 | | |
+| model against transistors (%) | at most 10 | - / 1.43 | - / 1.48 | - / 1.59 | - / 1.63 |
+| logic bench failures; reset unknowns | 0; 0 | 0; 0 (E, no corners) | | | |
+| flow: violations; setup, hold slack (ns) | 0; at least 0 | 0; 2.226, 0.065 (E, worse of slow and fast) | | | |
 
 The driver's gain row is run on the extracted driver only (signoff/culdi.toml stands in for the driver's own
 configuration, whose analog kind cannot take the kit's pad; signoff/pending, tool:). The power row is judged at tt;
@@ -73,30 +81,30 @@ band-limited peaks 73.2 to 74.4 % (wide) and 78.4 to 84.8 % (fine) of full scale
 **Margins of the plan missed** (each row's limit is met; figures from runs S and E):
 
 - Transfer within +-10 % of its target at every corner: met on the schematic (wide -8.1 to -1.9 %, fine -9.1 to
-  +4.7 %); on the extracted core the fine range reads 0.899 at slow_cold and 0.900 at slow_hot (-10.1 %, -10.0 %),
-  at the edge: the extracted core reads 1.1 to 1.5 % lower than the schematic there, which the margin does not
-  hold. The constant-gm resistor's rsil share already centres slow_cold against slow_hot (doc/failures.md 40); a few
-  % more fine gain costs fine linearity (below).
+  +4.7 %) and, just, on the extracted core (fine 0.904 at slow_cold and 0.903 at slow_hot, -9.6 % and -9.7 %; the
+  run of commit 1700ddd read 0.899 and 0.900 before the rhigh chains were graded): no margin is left there. The
+  constant-gm resistor's rsil share already centres slow_cold against slow_hot (doc/failures.md 40); a few % more
+  fine gain costs fine linearity (below).
 - Linearity at most 2.3 % FS: the wide range meets it (2.26 % schematic, 2.16 % extracted, slow_cold); the fine
   range does not (2.38 % and 2.34 % at slow_cold). Cause: at full scale range stage B's current swings by about
   half its bias at slow_cold (I x RD is about 0.24 V against a +-0.13 V output), and on the fine range its
   degeneration is small; I x RD cannot rise without the headroom at slow_hot, and more amplifier gain adds the
   amplifier's own distortion (doc/failures.md 21, 40).
-- Fine bandwidth at least 0.8 GHz: 780 MHz (schematic) and 731 MHz (extracted) at slow_hot, over the stretch row's
+- Fine bandwidth at least 0.8 GHz: 780 MHz (schematic) and 735 MHz (extracted) at slow_hot, over the stretch row's
   700 MHz; the wide bandwidth meets its 1.15 GHz (1305 and 1461 MHz). Cause: the fine range's amplifier load RL
   alone (about 830 ohm at slow_hot) with range stage A's gates is the fine range's pole (0.95 GHz, corner-by-block
   table); RL is the fine gain.
-- Power at most 14 mW at tt: 15.50 mW (schematic) and 15.37 mW (extracted), under the 16 mW limit. Cause: the
+- Power at most 14 mW at tt: 15.50 mW (schematic) and 15.45 mW (extracted), under the 16 mW limit. Cause: the
   second range stage (1.5 mA) and the bias's replica, constant-gm and reference branches (1.6 mA in all).
 - Mismatch: gain sigma at most 3 % and linearity mean at most 2.3 % FS with sigma at most 0.2: gain sigma 3.5 and
-  3.2 % (schematic), 3.7 and 3.5 % (extracted); fine linearity mean 2.39 and 2.43 %, linearity sigma 0.22 to 0.31.
+  3.2 % (schematic), 3.5 and 3.2 % (extracted); fine linearity mean 2.39 and 2.40 %, linearity sigma 0.22 to 0.30.
   Cause: the constant-gm reference and its vr copy reach both range stages at once, and the range pair's offset
   drives a DC current through the small fine degeneration (contributor table, doc/design_review.rst).
 - Stretch: fine tracking at most 2 mA/ns rms: met on the schematic (1.20 to 1.85), missed on the extracted core at
-  fast_cold (2.15, and 1.98 at tt); not analysed yet (fast_cold is where the aggressor's edges are fastest). A
+  fast_cold (2.16, and 1.99 at tt); not analysed yet (fast_cold is where the aggressor's edges are fastest). A
   stretch row, not a limit.
 
-The headroom row is met with little to spare at slow_hot (51.6 mV extracted, 52.5 mV schematic, row 50 mV): range
+The headroom row is met with little to spare at slow_hot (51.8 mV extracted, 52.5 mV schematic, row 50 mV): range
 stage B's devices and sinks share what the 1.08 V supply leaves, and vg2 sets the split (doc/failures.md 39).
 
 ### Mismatch: 40 fixed-seed samples at slow_cold (1.08 V, ss, -40 C)
@@ -107,13 +115,14 @@ stage B's devices and sinks share what the 1.08 V supply leaves, and vg2 sets th
 | schematic (S) | gain, fine | 0.9064 | 0.0292 (3.2 %) | 0.851 (sample 29) |
 | schematic (S) | linearity, wide | 2.262 | 0.281 (12.4 %) | 2.986 (sample 27) |
 | schematic (S) | linearity, fine | 2.386 | 0.297 (12.5 %) | 3.032 (sample 27) |
-| extracted (E) | gain, wide | 0.1837 | 0.00671 (3.7 %) | 0.1679 (sample 12) |
-| extracted (E) | gain, fine | 0.8953 | 0.0312 (3.5 %) | 0.8295 (sample 22) |
-| extracted (E) | linearity, wide | 2.247 | 0.221 (9.8 %) | 2.655 (sample 37) |
-| extracted (E) | linearity, fine | 2.427 | 0.313 (12.9 %) | 3.156 (sample 26) |
+| extracted (E) | gain, wide | 0.1849 | 0.00642 (3.5 %) | 0.1698 (sample 12) |
+| extracted (E) | gain, fine | 0.9015 | 0.0292 (3.2 %) | 0.8415 (sample 12) |
+| extracted (E) | linearity, wide | 2.212 | 0.224 (10.1 %) | 2.763 (sample 34) |
+| extracted (E) | linearity, fine | 2.395 | 0.289 (12.1 %) | 3.221 (sample 34) |
 
-One sample fails in each run: sample 27 on the schematic (linearity 2.99 % wide, 3.03 % fine) and sample 26 on the
-extracted core (3.16 % fine); the yield is 0.975 in both (limit 0.95). The contributors, found by mismatch on one
+One sample fails in each run: sample 27 on the schematic (linearity 2.99 % wide, 3.03 % fine) and sample 34 on the
+extracted core (3.22 % fine; in the run of commit 1700ddd, before the rhigh chains were graded, sample 26 at 3.16 %
+failed instead); the yield is 0.975 in both (limit 0.95). The contributors, found by mismatch on one
 device group at a time, are in doc/design_review.rst (the bias's constant-gm reference and its vr copy, the replica loop and the amplifier's
 mirror set the gain's sigma; the range devices' pair and the mirror set the linearity's spread).
 
@@ -135,12 +144,12 @@ scripts/ledger.tcl, which finds the same devices in an extracted netlist by thei
 |---|---|---|---|---|---|
 | amplifier | wide | 320 / - | 145 / 145 | 151 / 151 | 389 / - |
 | amplifier | fine | 288 / - | 298 / 298 | 264 / 264 | 282 / - |
-| range stage A | wide | 112 / - | 105 / 104 | 63 / 63 | 148 / - |
+| range stage A | wide | 112 / - | 105 / 105 | 63 / 63 | 148 / - |
 | range stage A | fine | 128 / - | 118 / 118 | 82 / 81 | 162 / - |
 | range stage B | wide | 100 / - | 94 / 94 | 53 / 52 | 135 / - |
 | range stage B | fine | 127 / - | 119 / 119 | 80 / 79 | 161 / - |
-| driver | wide | 196 / - | 59 / 69 | 78 / 85 | 324 / - |
-| driver | fine | 193 / - | 62 / 72 | 78 / 85 | 315 / - |
+| driver | wide | 196 / - | 59 / 64 | 78 / 82 | 324 / - |
+| driver | fine | 193 / - | 62 / 67 | 78 / 82 | 315 / - |
 
 Run E computes the ledger at the row's corners only. The row (own, at least 50 mV at slow_cold and slow_hot) is met
 on both. At the crossing x_ss_bcs_hot the range stage
@@ -174,7 +183,8 @@ spice/culdi.spice) and loaded by its next stage, gives its gain and poles from .
 rising to twice its full-scale input; the parameter file goes in the run's folder. It then runs the transfer
 staircase on the model in Icarus and on the transistors (its own run of benches/transfer.sp), fits both with
 scripts/post_transfer.tcl, and prints model.transfer_err_pct, the worse range's |model - transistors| / transistors.
-Run M (`signoff sim signoff/culdi.toml model --corner C --samples 0`, extracted core, this circuit):
+Run E (the model bench in the sign-off of `make check`, extracted core; the same bench run alone at each corner with
+`signoff sim signoff/culdi.toml model --corner C --samples 0` gave the same figures and the CPU time in the table):
 
 | corner | transfer_err_pct (limit 10) | model wide / fine | transistors wide / fine | CPU |
 |---|---|---|---|---|
@@ -188,7 +198,7 @@ run S). The model's own bandwidth at tt (schematic fit) is 1577 MHz (wide) and 9
 and 924 MHz: each block is fitted from a 100 ohm source, not from the block before it, which moves the poles a little
 and not the gain that the row compares.
 
-**Long records (`make model`, model figures, schematic fit at tt):** 10 us of the aggressor in random mode on each
+**Long records (run M: `make model`, model figures, schematic fit at tt):** 10 us of the aggressor in random mode on each
 range (2500 clocks, the LFSR's 127-clock period about 20 times), the pin against true di/dt through one pole at the
 model's bandwidth after a least-squares gain and delay fit, as the system benches do:
 
@@ -252,7 +262,9 @@ in build/. The PNGs (doc/layout_culdi_amp.png, doc/layout_culdi_range.png, doc/l
 `make layout-png` (scripts/layout_png.py in KLayout) and committed. The planted layout fault
 (tests/faults/layout_amp_open_mirror.patch: the mirror diode M3 drawn without its gate-drain strap) is caught by
 the amplifier's LVS in `signoff run signoff/culdi_amp.toml`; the coil-swap fault
-(tests/faults/coil_swapped.patch) by the transfer rows of signoff/culdi.toml.
+(tests/faults/coil_swapped.patch) by the transfer rows of signoff/culdi.toml. In the run of commit 118f18a signoff's
+fault check caught all three faults of signoff/culdi.toml (coil swap, the model's crossed driver inputs, the logic's
+LFSR tap) and the layout fault of signoff/culdi_amp.toml.
 
 ### CI cost
 
@@ -262,26 +274,25 @@ sign-off on the extracted core):
 
 | run | jobs | wall | user + sys | result |
 |---|---|---|---|---|
+| commit 118f18a, clean clone (run E) | 6 | 13 min 18 s | 85.3 + 0.7 = 86.0 core-minutes | SIGNOFF PASS culdi, culdi_amp, culdi_range; OPEN culdi_drv (its tool: row) |
 | commit da4cf50 (README only after 1700ddd), clean clone | 6 | 13 min 56 s | 98.7 + 0.5 = 99.2 core-minutes | SIGNOFF OPEN (pending rows only), the same figures |
-| commit 1700ddd, clean clone (run E) | 6 | 12 min 27 s | 87.2 + 0.4 = 87.6 core-minutes | SIGNOFF OPEN (pending rows only) |
+| commit 1700ddd, clean clone (the former run E) | 6 | 12 min 27 s | 87.2 + 0.4 = 87.6 core-minutes | SIGNOFF OPEN (pending rows only) |
 | commit 99c17f2, first clean clone | 8 | 15 min 14 s | 106.6 + 0.5 = 107.1 core-minutes | SIGNOFF OPEN (pending rows only) |
 | commit 99c17f2, same clone rebuilt | 6 | 11 min 47 s | 83.2 + 0.4 = 83.6 core-minutes | SIGNOFF OPEN (pending rows only) |
 
-`make check` runs at most six simulations at once (JOBS; nproc below that): the one clean-clone run with eight took
-107.1 core-minutes against 83.6 to 99.2 for the three with six. The machine's own variation is large, though: the
-same work took 83.6 to 99.2 core-minutes in those three runs, and an earlier eight-job `make check` in the work tree
-(layouts already built, circuit before its last two resistor changes) took 11 min 51 s and 84.7 core-minutes. Every
-six-job run stays within 30 minutes on 8 cores and within 100 core-minutes, the slowest with under 1 core-minute to
-spare; a 2-core machine would take 42 to 50 minutes of wall time.
+The run of commit 118f18a is the first with the model, logic and flow benches (about 3.7, 0.15 and 1.75 core-minutes
+by their own runs, and the model and logic faults) and the first with the graded rhigh chains; it took 86.0
+core-minutes and 13 min 18 s, against 83.6 to 99.2 core-minutes for the same checks less those benches in the three
+earlier six-job runs. `make check` runs at most six simulations at once (JOBS; nproc below that): the one clean-clone
+run with eight took 107.1 core-minutes. The machine's own variation is large (83.6 to 99.2 core-minutes for the same
+work), so the margin to 100 core-minutes is thin; a 2-core machine would take about 43 to 50 minutes of wall time.
 
-Nearly all of the cost is the system decks, eight of them (one a range at each corner). Their CPU time was 457 to
-542 s each in run E and 516 to 633 s in the last run; a deck at tt alone, with one other run beside it, took 441 s.
-**The plan's 8 core-minutes a deck is missed**: by the wide deck at fast_cold in run E (9.0 minutes), and by every
-deck in the last run (8.6 to 10.6 minutes). The wide deck at fast_cold needs four short search records (settings 96,
-33, 24, 26) against two or three elsewhere. The extracted core also costs more than the schematic: the range stages'
-160 rhigh units of their bias resistors, the driver's 148 fingers, and their wiring capacitance. In eight-job runs a
-deck took 570 to 692 s on the extracted core and 333 to 397 s on the schematic (run S). The record itself stays 8
-reset and 64 random clocks.
+Nearly all of the cost is the system decks, eight of them (one a range at each corner). In the run of commit 118f18a
+each took 405 to 481 s (from its deck's writing to its log's last line, one thread each, six jobs at once), against
+457 to 542 s in the run of commit 1700ddd and 516 to 633 s in that of da4cf50. **The plan's 8 core-minutes a deck is
+missed by one second**: the wide deck at slow_cold took 481 s against 480 (the wide deck at fast_cold 476 s). The extracted
+core costs more than the schematic: the driver's 148 fingers and the blocks' wiring capacitance. The record itself
+stays 8 reset and 64 random clocks.
 
 The step for the decks' cost is now built: scripts/merge_chains.tcl writes the inner units of each long rhigh bias
 chain of the extracted range stage and driver (186 units) as 28 kit rhigh devices whose unit counts double from each
