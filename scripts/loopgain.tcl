@@ -29,6 +29,7 @@ set ::culdi::prog loopgain
 namespace eval ::lg {
     # loop name -> {net {device ...}}
     variable LOOPS {replica {vg {XMR}} cgm {pg {XMQ1 XMQ2}}}
+    namespace import ::culdi::cmul ::culdi::cdiv
 }
 
 # Copy of a netlist text with the culdi_bias subcircuit's loops opened. For each
@@ -91,16 +92,6 @@ proc ::lg::open_loops {text} {
 }
 
 # Tian's return ratio from the two runs' complex v and i (lists {re im}).
-proc ::lg::cmul {a b} {
-    lassign $a ar ai; lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc ::lg::cdiv {a b} {
-    lassign $a ar ai; lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} { ::culdi::fail "division by zero in Tian's formula" }
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
 proc ::lg::tian {v1 i1 v2 i2} {
     set a [cmul $i1 $v2]
     set b [cmul $v1 $i2]

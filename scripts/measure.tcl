@@ -18,6 +18,7 @@ namespace eval ::culdi {
     variable NUMRE   {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable errors  0
     variable prog    culdi
+    namespace export cmul cdiv
 }
 
 # --- errors, options, output ---------------------------------------------------
@@ -385,17 +386,48 @@ proc ::culdi::band_didt {i dt fc} {
     return [onepole $d $dt $fc]
 }
 
-# Band-limited peak |di/dt| (mA/ns) of a t, i_prim file, ignoring t < skip.
-proc ::culdi::band_peak {file fc skip} {
-    lassign [read_wrdata $file {r} 3] t i
-    set dt [uniform_step $t $file]
+# Band-limited peak |di/dt| (mA/ns) of a primary current record (t, i in A), ignoring t < skip; what names the
+# record in messages.
+proc ::culdi::band_peak_of {t i fc skip what} {
+    set dt [uniform_step $t $what]
     set y [band_didt $i $dt $fc]
-    set i0 [index_from $t $skip "$file (--skip $skip)"]
+    set i0 [index_from $t $skip "$what (--skip $skip)"]
     set pk 0.0
     foreach v [lrange $y $i0 end] {
         if {abs($v) > $pk} { set pk [expr {abs($v)}] }
     }
     return $pk
+}
+
+# The same of a t, i_prim file.
+proc ::culdi::band_peak {file fc skip} {
+    lassign [read_wrdata $file {r} 3] t i
+    return [band_peak_of $t $i $fc $skip $file]
+}
+
+# Complex product and quotient of {re im} pairs; a zero divisor fails.
+proc ::culdi::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc ::culdi::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { fail "division by a zero complex value" }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+# The lines of a SPICE file's text with their "+" continuations joined.
+proc ::culdi::spice_lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[string match +* $l] && [llength $out]} {
+            lset out end "[lindex $out end] [string range $l 1 end]"
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
 }
 
 # In-place radix-2 complex FFT of lists re, im (length a power of two).

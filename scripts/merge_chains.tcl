@@ -34,19 +34,6 @@ set RZSPEC 80e-6
 set DW     0.04e-6
 set RSH    1360.0
 
-# Lines with their '+' continuations joined.
-proc lines_of {text} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[string match +* $l] && [llength $out]} {
-            lset out end "[lindex $out end] [string range $l 1 end]"
-        } else {
-            lappend out $l
-        }
-    }
-    return $out
-}
-
 # A length in metres from "40u", "94.99999u" or "4e-05".
 proc metres {what v} {
     if {[regexp -nocase {^([-+0-9.eE]+)u$} $v -> x]} { set v [expr {$x * 1e-6}] }
@@ -66,7 +53,7 @@ if {![::culdi::attempt {
     if {$in eq "" || $out eq ""} { ::culdi::fail "--in and --out are needed" }
     if {![file exists $in]} { ::culdi::fail "$in: missing" }
     set fh [open $in]; set text [read $fh]; close $fh
-    set L [lines_of $text]
+    set L [::culdi::spice_lines $text]
     if {![llength [lsearch -all -regexp -nocase $L {^\.subckt\s}]]} { ::culdi::fail "$in: no .subckt" }
 
     # Pass 1: ports, rhigh units, and every other use of each node.

@@ -18,19 +18,6 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set ::culdi::prog merge_fingers
 
-# The lines of a SPICE file with "+" continuations joined.
-proc lines_of {text} {
-    set out {}
-    foreach l [split $text \n] {
-        if {[string match +* $l] && [llength $out]} {
-            lset out end "[lindex $out end] [string range $l 1 end]"
-        } else {
-            lappend out $l
-        }
-    }
-    return $out
-}
-
 if {![::culdi::attempt {
     lassign [::culdi::getopts $argv {in "" out ""}] opts pos
     if {[llength $pos]} { ::culdi::fail "unexpected argument [lindex $pos 0]" }
@@ -43,7 +30,7 @@ if {![::culdi::attempt {
     set body {}     ;# output lines, with a placeholder {MOS key} where a merged device goes
     set keys {}     ;# merged devices in order of first appearance
     set nfin 0
-    foreach l [lines_of $text] {
+    foreach l [::culdi::spice_lines $text] {
         set f [regexp -all -inline {\S+} $l]
         if {[llength $f] >= 6 && [string match -nocase x* [lindex $f 0]]
             && [regexp {^sg13_(lv|hv)_[np]mos$} [lindex $f 5]]} {

@@ -9,19 +9,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval ::mf {
     variable PI 3.14159265358979323846
     variable STAGES {a1 ga gb a3}
+    namespace import ::culdi::cmul ::culdi::cdiv
 }
 
 proc ::mf::cabs {z} { return [expr {hypot([lindex $z 0], [lindex $z 1])}] }
-proc ::mf::cdiv {a b} {
-    lassign $a ar ai; lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} { ::culdi::fail "division by a zero complex value" }
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
-proc ::mf::cmul {a b} {
-    lassign $a ar ai; lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
 
 # Ratio num/den at each frequency (lists of complex values).
 proc ::mf::ratio {num den} {

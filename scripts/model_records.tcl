@@ -19,12 +19,9 @@
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 set ::culdi::prog model_records
 
-# Band-limited peak |di/dt| (mA/ns) of a primary current record from t >= skip.
+# Band-limited peak |di/dt| (mA/ns) of a primary current record from t >= skip; a record with none fails.
 proc peak {t i fc skip file} {
-    set dt [::culdi::uniform_step $t $file]
-    set y [::culdi::band_didt $i $dt $fc]
-    set pk 0.0
-    foreach x [lrange $y [::culdi::index_from $t $skip $file] end] { if {abs($x) > $pk} { set pk [expr {abs($x)}] } }
+    set pk [::culdi::band_peak_of $t $i $fc $skip $file]
     if {!($pk > 0)} { ::culdi::fail "$file: no di/dt" }
     return $pk
 }
