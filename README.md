@@ -274,6 +274,7 @@ sign-off on the extracted core):
 
 | run | jobs | wall | user + sys | result |
 |---|---|---|---|---|
+| commit e9cfe04 (scripts share three procs; outputs unchanged), clean clone | 6 | 16 min 49 s | 106.2 + 0.8 = 107.0 core-minutes | the same verdicts and figures as run E; **over the 100 core-minute aim** |
 | commit 118f18a, clean clone (run E) | 6 | 13 min 18 s | 85.3 + 0.7 = 86.0 core-minutes | SIGNOFF PASS culdi, culdi_amp, culdi_range; OPEN culdi_drv (its tool: row) |
 | commit da4cf50 (README only after 1700ddd), clean clone | 6 | 13 min 56 s | 98.7 + 0.5 = 99.2 core-minutes | SIGNOFF OPEN (pending rows only), the same figures |
 | commit 1700ddd, clean clone (the former run E) | 6 | 12 min 27 s | 87.2 + 0.4 = 87.6 core-minutes | SIGNOFF OPEN (pending rows only) |
@@ -285,7 +286,11 @@ by their own runs, and the model and logic faults) and the first with the graded
 core-minutes and 13 min 18 s, against 83.6 to 99.2 core-minutes for the same checks less those benches in the three
 earlier six-job runs. `make check` runs at most six simulations at once (JOBS; nproc below that): the one clean-clone
 run with eight took 107.1 core-minutes. The machine's own variation is large (83.6 to 99.2 core-minutes for the same
-work), so the margin to 100 core-minutes is thin; a 2-core machine would take about 43 to 50 minutes of wall time.
+work), so the margin to 100 core-minutes is thin, and the next clean-clone run, of commit e9cfe04 (the same
+benches and netlists; three script procedures shared, outputs unchanged), took 107.0 core-minutes and 16 min 49 s:
+every system deck ran 15 to 30 % slower there (481 to 618 s against 405 to 481 s) with nothing else on the machine,
+so the machine's speed varies from run to run. **The 100 core-minute aim is not reliably met** (signoff/pending,
+ci/core_minutes); the 30-minute aim is. A 2-core machine would take about 43 to 54 minutes of wall time.
 
 Nearly all of the cost is the system decks, eight of them (one a range at each corner). In the run of commit 118f18a
 each took 405 to 481 s (from its deck's writing to its log's last line, one thread each, six jobs at once), against
