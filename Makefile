@@ -13,9 +13,10 @@ RANGE    ?= wide
 VDD      ?= 1.08
 CORNER   ?= slow
 TEMP     ?= -40
-# Parallel simulations: every core, at most six. On the 8-core machine the whole `make check` took 83.6 core-minutes
-# with six (11.8 minutes) and 107.1 with eight (15.2 minutes): eight ngspice runs at once slow each other (README).
-JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# Parallel simulations: every core, at most eight. Eight ngspice runs at once slow each other (one clean-clone run of
+# `make check` took 107.1 core-minutes with eight against 83.6 with six), but the crossings, the equivalence and the
+# model's replay made the sign-off longer, and the wall time (30 minutes on 8 cores) binds (README, CI cost).
+JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 .PHONY: all netlist logic gds merged layout-png typ corners mc crossings table layout test check clean
 
@@ -48,8 +49,9 @@ typ: all
 	@grep -oE '(gain|lin|bw|track|en)_$(RANGE)[a-z_]*=[-0-9.e+]+|peak_pct(_$(RANGE))?=[-0-9.e+]+|droop_pct=[-0-9.e+]+' build/typ.log | sort -u
 
 # The real-number model (outside CI; model figures): the model bench at one corner into build/model (its fit from
-# the block runs, its staircase against the transistors'), then the long random-mode records on the model with that
-# run's parameter file (scripts/model_records.tcl: 10 us a range, tracking as the system benches define it).
+# the blocks in the whole sensor, its staircase and the replay record against the transistors' own runs), then the
+# long random-mode records on the model with that run's parameter file (scripts/model_records.tcl: 10 us a range,
+# tracking as the system benches define it).
 # MODEL_NETLIST= (empty) runs the bench on the extracted core, as CI does; the default is the schematic.
 MODEL_CORNER  ?= tt
 MODEL_NETLIST ?= --schematic
@@ -60,6 +62,8 @@ model: netlist
 	cp build/model/signoff/spec/model/$(MODEL_CORNER)/culdi_model.params build/model/culdi_model.params
 	@mkdir -p build/model/records
 	tclsh scripts/model_records.tcl --params build/model/culdi_model.params --dir build/model/records | tee build/model/records.log
+	@echo "--- model against the transistors (model bench, corner $(MODEL_CORNER)):"
+	@grep -E '^(transfer_err_pct|replay_(wide|fine|err|peak)[a-z_]*|bw_(model|tr)_(wide|fine)_mhz) ' build/model/signoff/spec/model/$(MODEL_CORNER)/command.log
 	@echo "--- model figures (real-number model, corner $(MODEL_CORNER), parameters build/model/culdi_model.params):"
 	@grep -E '^model_(en|peak_pct|bw|gain|delay|track)_' build/model/records.log
 
@@ -88,12 +92,14 @@ build/layout/%.gds: layout/%.tcl build/spice/%.spice
 	  { tail -20 build/layout/$*.magic.log >&2; echo "layout: magic failed on $<" >&2; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
-# The simulated netlists of the drawn blocks (signoff/culdi.toml): signoff's extraction of each drawn block; for the
-# amplifier and the range stage each set of parallel fingers written as one multi-finger device
-# (scripts/merge_fingers.tcl), and for the range stage and the driver the inner units of each long rhigh chain as fewer
-# devices graded from its ends (scripts/merge_chains.tcl; the amplifier has none, and its netlist passes through).
+# The simulated netlists of the drawn blocks (signoff/culdi.toml): signoff's extraction of each drawn block with each
+# set of parallel fingers written as one finger with m = their count (scripts/merge_fingers.tcl; as one device of ng
+# fingers the kit's card would give it one finger's fringe capacitance), and for the range stage and the driver the
+# inner units of each long rhigh chain as fewer devices graded from its ends (scripts/merge_chains.tcl; the amplifier
+# has none, and its netlist passes through). The equiv bench (scripts/equiv.tcl) compares the result's ac response
+# with that of the extraction itself at every corner.
 MERGED  := culdi_amp culdi_range culdi_drv
-FINGERS := culdi_amp culdi_range
+FINGERS := culdi_amp culdi_range culdi_drv
 merged: $(MERGED:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/%.gds build/spice/%.spice scripts/merge_fingers.tcl scripts/merge_chains.tcl
@@ -192,7 +198,7 @@ test:
 # All that CI runs: build, tests, the whole sign-off; then the open list. SIGNOFF FAIL (exit 1) fails it.
 check: all test
 	@status=0; for c in $(DRAWN); do signoff run signoff/$$c.toml -j $(JOBS) || status=1; done; \
-	  signoff run $(CONFIG) || status=$$?; \
+	  signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	  echo "--- signoff/pending: what is unmet or not built yet"; cat signoff/pending; exit $$status
 
 clean:

@@ -146,8 +146,8 @@ let en_src_nv = sqrt(4*1.380649e-23*($temp+273.15)*$rsrc*($hps^2 + $hns^2))*1e9
 let en_drv_nv = sqrt(en_pin_nv^2 - en_src_nv^2)
 print en_pin_nv en_src_nv en_drv_nv
 
-* full scale: the EMF amplitude that gives 100 mV at the 50 ohm at 5 MHz (above the 11 to 32 kHz coupling corners, far below
-* the bandwidth; the coupling networks still cost 1 to 2 % there against 20 MHz, so the amplitude uses the 5 MHz gain)
+* full scale: the EMF amplitude that gives 100 mV at the 50 ohm at 5 MHz (above the 15 kHz coupling corners, far below the
+* bandwidth; the bias chains' line loading still costs about 0.5 % there against 20 MHz, so the amplitude uses the 5 MHz gain)
 let amp = 0.1/$a5
 let namp = -amp
 let vdc = vsdc

@@ -11,5 +11,6 @@ set tgt = 75
 set tol = 3
 set en = 96
 .endc
+xagg vagg vssagg clk rst_n mode en0 en1 en2 en3 en4 en5 en6 en7 trig culdi_agg
 .include benches/system.inc
 .end

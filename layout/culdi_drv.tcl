@@ -9,10 +9,11 @@
 #   T, the transistor block (east): two rows mirrored about the out bus, each [dummy | MF | MS | dummy], the follower's
 #     fingers beside its sink's; the out bus (Metal2) runs between the rows straight to the east edge. Outer buses:
 #     vdd over MF, vss over MS. MF's gate stack is at the west end (facing RF1), MS's at the east end (over CS, RS1).
-#   below T: RS1 (the sink's first bias segment) and CS, next to gs; inn leaves CS to the south edge.
+#   below T: CS next to gs (inn leaves it to the south edge), RS1 (the sink's first bias segment), then CP (gs to vss)
+#     under the follower's half, its top plate joined to CS's on TopMetal1, its bottom plate onto the vss rail.
 #   above T: CF (its top plate is gf, straight above MF's gate stack); inp leaves its bottom plate to the north edge.
-#   west block: the bias chains as rhigh arrays in one row, bottom-aligned: RF1 | RF2 | RF3+RF4 | RF5 | RS2 |
-#     RS3+RS4 | RS5..RS9 from east to west (vg3 at the west edge). Each array is one gencell of equal straight units
+#   west block: the bias chains as rhigh arrays in one row, bottom-aligned: the RF chain from RF1, then the RS chain
+#     from RS2, east to west (vg3 at the west edge); segments of one unit length share an array. Each array is one gencell of equal straight units
 #     (its guard ring is a substrate tap), joined in series by Metal2 jumpers at alternate ends: a serpentine of
 #     straight units, with no bends for LVS to misread; LVS merges the series units. Links run on Metal3 below.
 # Currents (schematic operating point, benches/drv_block.sp): 3.8 to 4.3 mA DC through MF and MS over the corners;
@@ -55,9 +56,18 @@ foreach line [split $text \n] {
     }
     set dev([string toupper $name]) [list $nets $pars]
 }
-foreach need {MF MS CF CS RF1 RF2 RF3 RF4 RF5 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9} {
+foreach need {MF MS CF CS CP RF1 RS1} {
     if {![info exists dev($need)]} { error "culdi_drv.tcl: X$need is not in $netlist" }
 }
+# The bias chains' segments in order from the gate: RF1, RF2, ... and RS1, RS2, ... (as many as the netlist has).
+proc segments {pre} {
+    set out {}
+    for {set i 1} {[info exists ::dev($pre$i)]} {incr i} { lappend out $pre$i }
+    return $out
+}
+set segRF [segments RF]
+set segRS [segments RS]
+if {[llength $segRS] < 2} { error "culdi_drv.tcl: the RS chain needs two or more segments (RS1 sits under the sink)" }
 proc par {name key} { return [dict get [lindex $::dev($name) 1] $key] }
 proc um {name key} { return [expr {[par $name $key] * 1e6}] }
 
@@ -241,8 +251,8 @@ proc path {layer w pts} {
     }
 }
 
-set gRF [groups {RF1 RF2 RF3 RF4 RF5}]
-set gRS [groups {RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9}]
+set gRF [groups $segRF]
+set gRS [groups $segRS]
 # West block, east to west: the whole RF chain from RF1 (next to the follower's gate), then the RS chain from its
 # second group. RS1's group sits under the sink, next to gs.
 set west [concat [lmap x $gRF {concat RF $x}] [lmap x [lrange $gRS 1 end] {concat RS $x}]]
@@ -251,7 +261,9 @@ foreach a $west { set Wwest [expr {$Wwest + [awidth [lindex $a 1]] + $rgap}] }
 
 set Yb  9.0                          ;# bottom of the west block's resistor bodies
 set tx  [expr {$Wwest + 4.5}]        ;# T's west ring edge: room for the vdd strap and the rs1 descent
-set ty  13.4                         ;# T's bottom ring edge: CS and RS1 sit below the sink
+# T's bottom ring edge: CS, RS1 and CP sit below T (the caps from y = 1, 0.6 of margin round each MIM), with 2.2 um
+# above the taller cap for RS1's end pads and the gs link.
+set ty  [expr {1.0 + max([um CS l], [um CP l]) + 1.2 + 2.2}]
 
 # ---------------------------------------------------------------------------------------------------------------
 # T block
@@ -413,6 +425,17 @@ path m4 0.6 [list [lindex $xcR1 end] $ypR1 $xgs $ypR1]
 # its ring to T's ring (Metal1)
 rect m1 [expr {$xR1 + 0.07}] [expr {$ybR1 + $uR1 + $rend - 0.23}] [expr {$xR1 + [awidth $nR1] - 0.07}] [expr {$ty + 0.3}]
 
+# CP (gs to vss) west of RS1, under the follower's half of T: its top plate (TopMetal1, gs) joins CS's top plate by a
+# TopMetal1 strap over RS1; its bottom plate (Metal5, vss) leaves by a tab at its south-west corner onto a via stack
+# down to the vss rail (Metal1), which runs on east under CP from the west block.
+set wCP [um CP w]; set lCP [um CP l]
+lassign [cap CP $wCP $lCP [expr {$xR1 - 1.0 - ($wCP + 1.2)}] 1.0] px1 py1 px2 py2
+rect m6 [expr {$px2 - 2.0}] [expr {$ygsCS - 0.82}] [expr {$cx1 + 2.0}] [expr {$ygsCS + 0.82}]
+set xcpv [expr {$px1 + 3.0}]
+rect m5 [expr {$xcpv - 1.0}] 0.0 [expr {$xcpv + 1.0}] [expr {$py1 + 1.0}]
+rect m1 $tx 0 [expr {$xcpv + 1.0}] 3.0
+stack 1 5 $xcpv 0.9
+
 # CF: west edge on T's, so the follower's gate strap rises straight into it
 lassign [cap CF $wCF $lCF $tx [expr {$ty + $Th + 3.5}]] fx1 fy1 fx2 fy2
 set ygfCF [expr {$fy1 - 2.0}]
@@ -481,7 +504,7 @@ stack 2 4 [expr {$xVd + 1.5}] 0.7
 label_on gf m4 [expr {$xgf - 0.3}] [expr {$ty + $yOb}] [expr {$xgf + 0.3}] [expr {$ty + $yOt}]
 label_on gs m4 [expr {$xgs - 0.3}] [expr {$ty + $yOb}] [expr {$xgs + 0.3}] [expr {$ty + $yOt}]
 # inp: CF's bottom plate up to the north edge
-set ytop [expr {$Yb + $rend}]
+set ytop [expr {$fy2 + 1.0}]
 foreach a $west { set ytop [expr {max($ytop, $Yb + [lindex $a 2] + $rend)}] }
 set xinp [expr {($fx1 + $fx2) / 2}]
 rect m5 [expr {$xinp - 1.0}] [expr {$fy2 - 1.0}] [expr {$xinp + 1.0}] $ytop

@@ -6,7 +6,10 @@
 # wires, taps and rails. Writes build/layout/culdi_range.gds (and culdi_range_implants.gds beside it, see the end).
 #
 # Floorplan (x centred, y from the top down), chosen for the stage's GHz signal path and its matching:
-#   caps CC1 | CC2 side by side on top (the area is in them), RC1/RC2 as interleaved rhigh units under them;
+#   caps CC1 | CC2 on top (the area is in them), 10 um apart: their plates are the anti-phase nodes inp/inn and
+#   gp/gn, which 1 um apart along 80 um would couple about 9 fF by Magic's sidewall rules, counted twice; each
+#   gate's rhigh chain (RCP*, RCN*) under its own cap (not interleaved: no DC flows, so they need no common
+#   centroid, and anti-phase neighbours would couple), from the gate end at the cell's outer edge to the centre;
 #   vdd rail; loads RD1 RD2 (rsil) over RE1 RE2 (rppd), each pair side by side on one pitch at the centre line;
 #   outn/outp buses; gp bus; MA/MB in one row, finger pattern A BB AA .. BB A (exact common centroid) with dummies;
 #   gn bus; sn/sp buses; tap strip; MSW (the range switch) with its own sp bus, directly under sp, so that its
@@ -63,12 +66,26 @@ proc dpar {inst key} {
     if {$key eq "ng"} { return [expr {[dict exists $p ng] ? int([dict get $p ng]) : 1}] }
     return [spice_um [dict get $p $key]]
 }
-foreach inst {CC1 CC2 RC1 RC2 MA MB RD1 RE1 RD2 RE2 RSW RSP MSW RSF RSG M7 R7 M8 R8} {
+foreach inst {CC1 CC2 RCP1 RCN1 MA MB RD1 RE1 RD2 RE2 RSW RSP MSW RSF RSG M7 R7 M8 R8} {
     if {![dict exists $DEV $inst]} { error "the netlist has no X$inst" }
 }
 # The layout pairs these devices as equals: stop if the netlist no longer does.
-foreach {a b} {CC1 CC2 RC1 RC2 MA MB RD1 RD2 RE1 RE2 M7 M8 R7 R8} {
+foreach {a b} {CC1 CC2 MA MB RD1 RD2 RE1 RE2 M7 M8 R7 R8} {
     if {[lindex [dict get $DEV $a] 2] ne [lindex [dict get $DEV $b] 2]} { error "X$a and X$b differ in size" }
+}
+# The gate bias chains: segments RCP1, RCP2 .. (gp) and RCN1, RCN2 .. (gn), numbered from the gate, equal by pairs.
+proc segments {pre} {
+    set out {}
+    for {set k 1} {[dict exists $::DEV $pre$k]} {incr k} { lappend out $pre$k }
+    return $out
+}
+set segP [segments RCP]; set segN [segments RCN]
+if {[llength $segP] != [llength $segN]} { error "the RCP and RCN chains differ in their number of segments" }
+foreach a $segP b $segN {
+    if {[lindex [dict get $DEV $a] 2] ne [lindex [dict get $DEV $b] 2]} { error "X$a and X$b differ in size" }
+}
+foreach a [dict keys $DEV] {
+    if {[regexp {^RC[PN]} $a] && $a ni [concat $segP $segN]} { error "X$a is not in a chain numbered from 1" }
 }
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -170,14 +187,28 @@ set cR7 [genres R7 rsil]
 # head (contact row) centre from the resistor's centre: l/2 + the generator's body-to-contact distance
 proc head {inst type} { return [expr {[dpar $inst l] / 2.0 + ($type eq "rsil" ? 0.2 : 0.28)}] }
 
-# RC1/RC2: rhigh drawn as NU equal units each, in series, interleaved A B A B under the caps
-set lRC [dpar RC1 l]; set wRC [dpar RC1 w]
-set LUMAX 40.0
-set NU [expr {int(ceil($lRC / $LUMAX - 1e-9))}]
-if {$NU % 2} { incr NU }
-set lU [r5 [expr {$lRC / $NU}]]            ;# on the 5 nm grid; NU x lU is within 0.01 % of l
-set cRH [gen rhigh {*}$RESP vias 0 w $wRC l $lU]
-set cCC [gen cap_cmim w [dpar CC1 w] l [dpar CC1 l] doports 0]
+# RCP*/RCN*: each segment drawn as an even number of equal straight rhigh units (both of its ends at the bottom), at
+# most LUMAX long (the units stand under the caps), in series; the units' lengths grow from the gate as the
+# segments' do (10, 30, 45, 65 um for 20, 60, 180, 390 um), so the extraction keeps the line's capacitance where it is.
+set wRC [dpar RCP1 w]
+set LUMAX 75.0
+set UNITS {}                                 ;# unit lengths of one chain, from the gate
+foreach seg $segP {
+    if {abs([dpar $seg w] - $wRC) > 1e-6} { error "X$seg is not $wRC um wide" }
+    set L [dpar $seg l]
+    set n [expr {int(ceil($L / $LUMAX - 1e-9))}]
+    if {$n < 2} { set n 2 }
+    if {$n % 2} { incr n }
+    set u [r5 [expr {$L / $n}]]              ;# on the 5 nm grid; n x u is within 0.01 % of l
+    if {abs($u * $n - $L) > 1e-4 * $L} { error "X$seg: $n units of $u um are not its $L um" }
+    for {set k 0} {$k < $n} {incr k} { lappend UNITS $u }
+}
+set cRH [dict create]
+foreach u [lsort -unique -real $UNITS] { dict set cRH $u [gen rhigh {*}$RESP vias 0 w $wRC l $u] }
+set lUmax [tcl::mathfunc::max {*}$UNITS]
+# the kit's generator checks a cmim side against 30 um; lmax and wmax lift that (the KLayout deck has no maximum)
+set cCC [gen cap_cmim w [dpar CC1 w] l [dpar CC1 l] lmax [expr {max([dpar CC1 w], [dpar CC1 l])}] \
+    wmax [expr {max([dpar CC1 w], [dpar CC1 l])}] doports 0]
 
 # ---------------------------------------------------------------------------------------------------------------
 # Geometry of a transistor row: strips placed left to right, GAP apart; each strip record {dev nf xc}
@@ -248,13 +279,15 @@ set wPair [row_width $pairS]
 set wWcell [expr {[bb $cW 2] - [bb $cW 0]}]
 set wWrow [expr {$nW * $wWcell + ($nW - 1) * 1.0}]
 set pU [expr {$wRC + 0.48}]                  ;# rhigh unit pitch
-set wArr [expr {(2 * $NU - 1) * $pU + $wRC}]
+set nU [llength $UNITS]
+set wArr [expr {($nU - 1) * $pU + $wRC}]     ;# one chain
 
 set capW [expr {[bb $cCC 2] - [bb $cCC 0]}]
 set capH [expr {[bb $cCC 3] - [bb $cCC 1]}]
-set CAPGAP 1.0
+set CAPGAP 10.0
 set XL [expr {$WSIDE + 0.6}]           ;# left edge of the free core (right of the side rail)
-set W [expr {max(2 * $capW + $CAPGAP, max($wSink + 2 * ($XL + 2.4), max($wWrow + 2 * ($XL + 1.2), $wArr + 4.0)))}]
+set W [expr {max(2 * $capW + $CAPGAP, max($wSink + 2 * ($XL + 2.4), $wWrow + 2 * ($XL + 1.2)))}]
+if {$XL + 0.6 + $wArr + 1.0 > $capW} { error "a gate chain ([format %.2f $wArr] um) does not fit under its cap" }
 set W [expr {ceil($W * 10.0) / 10.0}]
 set CX [expr {$W / 2.0}]
 set XR [expr {$W - $WSIDE - 0.6}]
@@ -474,7 +507,10 @@ set yGn [expr {$ySn + $WB/2 + 0.45 + 0.15}]
 set ycP [expr {$yGn + 0.15 + 0.25 + $hP}]
 set yGp [expr {$ycP + $hP + 0.25 + 0.15}]
 set yOp [expr {$yGp + 0.15 + 0.45 + $WB/2}]    ;# outp (nearer the row)
-set yOn [expr {$yOp + $PB}]                     ;# outn
+# outn 2.5 um above outp (not 0.5): the two anti-phase buses side by side along the row coupled 6.1 fF, which loads
+# each output twice over (extracted core, tt: wide bandwidth 1211 MHz, and 1278 MHz with that capacitance taken out
+# of the netlist); 2.5 um leaves 3.6 fF (A's drain columns still cross the outp bus) and gave 1233 MHz
+set yOn [expr {$yOp + $PB + 2.0}]               ;# outn
 set prow [row_place $pairS $xPair $ycP 0]
 set px1 1e9; set px2 -1e9
 foreach s $prow {
@@ -515,8 +551,7 @@ R m1 [expr {$xPair+$wPair}] [expr {$ycP-0.2}] $W [expr {$ycP+0.2}]
 V via1 [expr {$WSIDE/2}] $ycP 0.6 0.2
 V via1 [expr {$W-$WSIDE/2}] $ycP 0.6 0.2
 # gate buses: gp to a riser at the left, gn to a riser at the right
-set xU0 [expr {$CX - ($wArr - $wRC) / 2.0}]   ;# first rhigh unit (A1), whose bottom head is gp
-set xGp [expr {max(1.0, min($XL + 0.6, $xU0))}]; set xGn [expr {$W - $xGp}]
+set xGp [expr {$XL + 0.6}]; set xGn [expr {$W - $xGp}]   ;# the gate risers; each chain's first unit stands on one
 R m1 [expr {$xGp-0.3}] [expr {$yGp-0.15}] $px2 [expr {$yGp+0.15}]
 R m1 $px1 [expr {$yGn-0.15}] [expr {$xGn+0.3}] [expr {$yGn+0.15}]
 STACK 1 4 $xGp $yGp
@@ -625,50 +660,48 @@ R m2 0 0 $WSIDE [expr {$ycP+0.6}]
 R m2 [expr {$W-$WSIDE}] 0 $W [expr {$ycP+0.6}]
 
 # ===============================================================================================================
-# RC1/RC2 under the caps: 2 NU rhigh units A1 B1 A2 B2 ..; A (RC1) joined by Metal2 at the heads, B (RC2) by
-# Metal1 just outside the heads, so the two chains cross without touching. Both chains end at the bottom.
+# The gate chains under the caps: the gp chain's units from the gp riser rightward, the gn chain's mirrored from the
+# gn riser leftward, so their gate ends are 80 um apart and their vg2 ends (AC ground) face each other. All bottom
+# heads on one line; unit i joins unit i+1 by Metal2 at the top for even i and at the bottom for odd i, so each
+# segment (an even number of units) enters and leaves at the bottom. The last unit's bottom head is vg2.
 # ===============================================================================================================
-set nUnits [expr {2 * $NU}]
-set hU [expr {$lU / 2.0 + 0.28}]             ;# head centre from the unit centre
-set yU [expr {$yVdd + $WRAIL + 2.6 + $hU}]   ;# unit centre
-set yHt [expr {$yU + $hU}]; set yHb [expr {$yU - $hU}]
-set yJt [expr {$yHt + 0.55}]; set yJb [expr {$yHb - 0.55}]   ;# B jumper levels
-for {set i 0} {$i < $nUnits} {incr i} { PLACE $cRH [expr {$xU0 + $i * $pU}] $yU }
-proc ux {chain k} {   ;# x of unit k (1..NU) of chain A or B
-    set i [expr {2 * ($k - 1) + ($chain eq "B" ? 1 : 0)}]
-    return [expr {$::xU0 + $i * $::pU}]
+set yHb [expr {$yVdd + $WRAIL + 2.6}]        ;# bottom head centres
+proc uy {u} { return [expr {$::yHb + $u / 2.0 + 0.28}] }   ;# centre of a unit of length u
+proc ht {u} { return [expr {$::yHb + $u + 0.56}] }         ;# its top head centre
+set xP {}; set xN {}
+for {set i 0} {$i < $nU} {incr i} {
+    lappend xP [expr {$xGp + $i * $pU}]
+    lappend xN [expr {$xGn - $i * $pU}]
 }
-for {set k 1} {$k < $NU} {incr k} {
-    set top [expr {$k % 2}]
-    set xa [ux A $k]; set xb [ux A [expr {$k+1}]]
-    set yh [expr {$top ? $yHt : $yHb}]
-    V via1 $xa $yh 0.2 0.2; V via1 $xb $yh 0.2 0.2
-    R m2 [expr {$xa-0.15}] [expr {$yh-0.15}] [expr {$xb+0.15}] [expr {$yh+0.15}]
-    set xa [ux B $k]; set xb [ux B [expr {$k+1}]]
-    set yj [expr {$top ? $yJt : $yJb}]
-    foreach x [list $xa $xb] { R m1 [expr {$x-0.1}] $yh [expr {$x+0.1}] $yj }
-    R m1 [expr {$xa-0.1}] [expr {$yj-0.1}] [expr {$xb+0.1}] [expr {$yj+0.1}]
+foreach xs [list $xP $xN] {
+    foreach x $xs u $UNITS { PLACE [dict get $cRH $u] $x [uy $u] }
+    for {set i 0} {$i < $nU - 1} {incr i} {
+        set xa [lindex $xs $i]; set xb [lindex $xs [expr {$i + 1}]]
+        if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+        set yh [expr {$i % 2 ? $yHb : [ht [lindex $UNITS $i]]}]
+        if {!($i % 2) && [lindex $UNITS $i] != [lindex $UNITS [expr {$i + 1}]]} { error "unit $i and [expr {$i+1}] differ" }
+        V via1 $xa $yh 0.2 0.2; V via1 $xb $yh 0.2 0.2
+        R m2 [expr {$xa-0.15}] [expr {$yh-0.15}] [expr {$xb+0.15}] [expr {$yh+0.15}]
+    }
 }
-# chain ends (all at the bottom): A1 = gp, B1 = vg2, A_NU = vg2, B_NU = gn
-set yVg2 [expr {$yJb - 0.55}]
-set xA1 [ux A 1]; set xB1 [ux B 1]; set xAN [ux A $NU]; set xBN [ux B $NU]
-R m1 [expr {$xB1-0.1}] $yHb [expr {$xB1+0.1}] $yVg2
-V via1 $xB1 $yVg2 0.3 0.3; V via2 $xB1 $yVg2 0.3 0.3
-V via1 $xAN $yHb
-R m2 [expr {$xAN-0.15}] $yHb [expr {$xAN+0.15}] $yVg2
-V via2 $xAN $yVg2 0.3 0.3
-R m3 0 [expr {$yVg2-0.2}] [expr {$xAN+0.2}] [expr {$yVg2+0.2}]
+# vg2: both chains' last units down onto a Metal3 bus to the west edge
+set yVg2 [expr {$yHb - 1.1}]
+set xPe [lindex $xP end]; set xNe [lindex $xN end]
+foreach x [list $xPe $xNe] {
+    V via1 $x $yHb
+    R m2 [expr {$x-0.15}] $yHb [expr {$x+0.15}] $yVg2
+    V via2 $x $yVg2 0.3 0.3
+}
+R m3 0 [expr {$yVg2-0.2}] [expr {$xNe+0.2}] [expr {$yVg2+0.2}]
 LABEL vg2 m3 0 [expr {$yVg2-0.2}] 1.0 [expr {$yVg2+0.2}]
-# gp: A1's bottom head to the gp riser (Metal4, down to the pair row's gp bus), gn likewise at the right
-R m1 [expr {$xGp-0.2}] [expr {$yHb-0.15}] [expr {$xA1+0.1}] [expr {$yHb+0.15}]
-R m1 [expr {$xBN-0.1}] [expr {$yHb-0.15}] [expr {$xGn+0.2}] [expr {$yHb+0.15}]
+# gp, gn: the first units' bottom heads stand on the risers (Metal4, down to the pair row's gate buses)
 STACK 1 4 $xGp $yHb
 STACK 1 4 $xGn $yHb
 
 # ===============================================================================================================
 # Caps on top: CC1 (inp, gp) left, CC2 (inn, gn) right; top plates (TopMetal1) are the ports inp and inn
 # ===============================================================================================================
-set yArrayTop [expr {$yJt + 0.3}]
+set yArrayTop [expr {[ht $lUmax] + 0.45}]
 set yCap [expr {max($yVdd + $WRAIL + 3.5, $yArrayTop - $capH) - [bb $cCC 1]}]
 set xC1 [expr {$capW / 2.0}]; set xC2 [expr {$W - $capW / 2.0}]
 PLACE $cCC $xC1 $yCap
@@ -699,13 +732,25 @@ proc mark_res {c x y {orient 0}} {   ;# pSD of a placed rppd: its poly grown by 
 foreach x [list $xL1 $xL2] { mark_res $cRE $x $yRE }
 mark_res $cRSP $xRSPc $yBand 90
 mark_res $cRSG $xRSGc $yBand
-set ax1 [expr {$xU0 - $wRC/2 - 0.18}]; set ax2 [expr {$xU0 + ($nUnits-1)*$pU + $wRC/2 + 0.18}]
-set ay1 [expr {$yU + [bb $cRH 1] - 0.18}]; set ay2 [expr {$yU + [bb $cRH 3] + 0.18}]
-mark 111 $ax1 $ay1 $ax2 $ay2
-mark 7 $ax1 $ay1 $ax2 $ay2
-mark 14 $ax1 $ay1 $ax2 $ay2
-# the units' salicide blocks, merged over the bodies (not over the heads)
-mark 28 [expr {$ax1 + 0.18 - 0.2}] [expr {$yU - $lU/2}] [expr {$ax2 - 0.18 + 0.2}] [expr {$yU + $lU/2}]
+# the chains: one set of marks for each run of equal units, 0.18 beyond the units' cells, joined at the midpoints
+# between neighbouring runs (a stair, lowest at the gate end); the salicide blocks merged over the bodies only
+foreach xs [list $xP $xN] {
+    set i 0
+    while {$i < $nU} {
+        set u [lindex $UNITS $i]; set j $i
+        while {$j + 1 < $nU && [lindex $UNITS [expr {$j + 1}]] == $u} { incr j }
+        set xa [lindex $xs $i]; set xb [lindex $xs $j]; set sg [expr {$xb >= $xa ? 1 : -1}]
+        set xo [expr {$xa - $sg * ($wRC/2 + 0.18)}]
+        set xi [expr {$j + 1 < $nU ? $xb + $sg * $pU / 2.0 : $xb + $sg * ($wRC/2 + 0.18)}]
+        if {$i > 0} { set xo [expr {$xa - $sg * $pU / 2.0}] }
+        set y1 [expr {$yHb - 0.15 - 0.18}]; set y2 [expr {[ht $u] + 0.15 + 0.18}]
+        foreach lay {111 7 14} { mark $lay [expr {min($xo,$xi)}] $y1 [expr {max($xo,$xi)}] $y2 }
+        set so [expr {$i > 0 ? $xo : $xa - $sg * ($wRC/2 + 0.2)}]
+        set si [expr {$j + 1 < $nU ? $xi : $xb + $sg * ($wRC/2 + 0.2)}]
+        mark 28 [expr {min($so,$si)}] [expr {$yHb + 0.28}] [expr {max($so,$si)}] [expr {$yHb + 0.28 + $u}]
+        set i [expr {$j + 1}]
+    }
+}
 
 proc gds_rec {fh type data} {
     puts -nonewline $fh [binary format SS [expr {[string length $data] + 4}] $type]
@@ -744,7 +789,7 @@ getcell $mkcell
 # ---------------------------------------------------------------------------------------------------------------
 select top cell
 puts "culdi_range: [format %.2f $W] x [format %.2f [expr {$yCapT}]] um, MA/MB row [format %.1f $wPair] um,\
- sinks [format %.1f $wSink] um, MSW $nW x $nfW fingers, RC $NU units of [format %.3f $lU] um each"
+ sinks [format %.1f $wSink] um, MSW $nW x $nfW fingers, gate chains of $nU units ([join $UNITS {, }] um)"
 gds write $OUTDIR/$TOP.gds
 # Magic notes CIF trouble (e.g. a via with no room for a cut) as feedback: then the GDS is not the drawing
 if {[feedback count] > 0} {

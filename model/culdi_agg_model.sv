@@ -1,6 +1,8 @@
 // culdi_agg_model: real-number model of the CULDI bench aggressor's primary current.
 //
-// Chain k (weight 2^k least units) switches on each toggle of its gated input d[k] & en[k]. A rising
+// Chain k (weight 2^k least units) switches on each toggle of its gated input g[k] = d[s(k)] & en[k], its pattern
+// bit as the bench wires it (spice/culdi_agg.spice): s = 1, 5, 3, 7, 0, 2, 4, 6 for k = 0..7, the heavy chains on
+// the even stages of the shift register, which are never neighbours and so can rise on the same clock. A rising
 // toggle charges the chain's load from the aggressor rail: a charge Q_RISE per least unit, drawn through
 // the primary T_RISE after the clock edge. A falling toggle discharges the load into the aggressor's own
 // ground, so the primary sees only the tapers' and drivers' crossing current: Q_FALL per least unit,
@@ -16,10 +18,11 @@
 // Constants fitted once, by least squares on the primary current of the transistor aggressor (the
 // system_wide bench's repeat-mode record at tt, en = 53, 4 to 19 ns, from the sign-off run of the
 // extracted core of 2026-12-23, build/signoff/culdi): rms error 1.3 mA against 13.0 mA rms of that
-// record. Checked on the same run's random-mode record (en = 53, 40 to 290 ns, di/dt through one pole
-// at 1.6 GHz): rms 34.0 mA/ns (transistors 37.5), peak 247 mA/ns (transistors 285); the repeat
-// record's band-limited peak 364 mA/ns (transistors 375). The clock's own edges (about 1.5 mA
-// peaks on the transistors) are not modelled.
+// record. Checked on the same run's random-mode record, with chain k then on d[k] (en = 53, 40 to 290 ns,
+// di/dt through one pole at 1.6 GHz): rms 34.0 mA/ns (transistors 37.5), peak 247 mA/ns (transistors
+// 285); the repeat record's band-limited peak 364 mA/ns (transistors 375). In repeat mode every stage
+// toggles on every clock, so the order of the chains on the pattern's bits does not move the fit. The
+// clock's own edges (about 1.5 mA peaks on the transistors) are not modelled.
 //
 // Discrete form: a step of STEP_NS; each toggle puts its charge into the first step after its time (an
 // impulse of area w Q), the one pole is impulse-invariant, the resonance a bilinear biquad prewarped
@@ -54,7 +57,7 @@ module culdi_agg_model #(
   real b0, b1, b2, a1, a2, z1, z2;
   real e_rise, e_fall;
 
-  assign g = d & en;
+  assign g = {d[6], d[4], d[2], d[0], d[7], d[3], d[5], d[1]} & en;
 
   // Transport delays: every toggle of g reaches the rail after its own delay.
   always @(g) begin

@@ -10,23 +10,28 @@
 //   v_b    = P_ga(s)  lim_ga (GA HP_ga(s) v_a1)           range stage A, behind its coupling capacitors
 //   v_a2   = P_gb(s)  lim_gb (GB HP_gb(s) v_b)            range stage B, the same cell
 //   v_pin  = HP_dcb(s) P_a3(s) lim_a3 (A3 HP_a3(s) v_a2/2)
-//            driver, pad, bond wire and 50 ohm: A3 is V(pin)/V(a2p), a2p = v_a2/2; HP_dcb the DC block
+//            driver, pad, bond wire and 50 ohm: A3 is V(pin) / (v_a2/2); HP_dcb the DC block
+//   Each stage's gain, zero and poles are its own ratio in the whole sensor (driven by the stage before it and
+//   loaded by the one after), so that their product is the sensor's transfer.
 //
-//   P(s)      = 1 / (1 + a s + b s^2)        a stage's poles (b = 0: one pole at 1/(2 pi a))
+//   P(s)      = (1 + c s) / (1 + a s + b s^2)   a stage's zero and poles (c < 0: a zero in the right
+//                                                half-plane; b = 0: one pole)
 //   HP(s)     = s tau / (1 + s tau)          tau = 1 / (2 pi f_hp)
 //   lim(x)    = VP tanh(x / VP) for x >= 0, VN tanh(x / VN) for x < 0   (the stage's output swing)
 //
 // range (0 wide, 1 fine) selects each stage's gain, poles and limits (the parameters *_wide, *_fine).
-// Discrete form at a fixed step T = STEP_NS: di/dt = (i_p[n] - i_p[n-1]) / T; every P and H_in a
-// bilinear biquad prewarped at its own -3 dB frequency, every HP a
-// bilinear first order. Biquads keep their state when range switches their coefficients.
+// Discrete form at a fixed step T = STEP_NS: di/dt = (i_p[n] - i_p[n-1]) / T, the mean over the last step, which
+// is the di/dt of half a step before n T; H_in takes a zero (1 + s T/2) for that half step, the first terms of
+// exp(s T/2) (within 0.2 % in magnitude to 2 GHz at 10 ps). Every P and H_in a bilinear biquad prewarped at its
+// poles' own -3 dB frequency, every HP a bilinear first order. Biquads keep their state when range switches their
+// coefficients.
 //
 // Parameters: a text file, one "name value" a line, "#" starts a comment; the +culdi_params=PATH plusarg
 // names it (default build/model/culdi_model.params). scripts/model_bench.tcl writes it from the block runs
 // of one corner. A missing file, a missing or unreadable parameter is fatal. Units: M, L2 in nH, R2, RD in
-// ohm, CD in pF, a in ps, b in ps^2, VP, VN in V, f_hp in Hz. Names:
+// ohm, CD in pF, a and c in ps, b in ps^2, VP, VN in V, f_hp in Hz. Names:
 //   m_nh l2_nh r2_ohm rd_ohm cd_pf
-//   S_g_R S_a_ps_R S_b_ps2_R S_vp_R S_vn_R     for S in a1 ga gb a3, R in wide fine
+//   S_g_R S_a_ps_R S_b_ps2_R S_c_ps_R S_vp_R S_vn_R     for S in a1 ga gb a3, R in wide fine
 //   ga_fhp_hz gb_fhp_hz a3_fhp_hz dcb_fhp_hz
 `timescale 1ns / 1fs
 
@@ -102,18 +107,18 @@ module culdi_model #(
     return $sqrt((-p + $sqrt(p * p + 4.0 * b * b)) / (2.0 * b * b));
   endfunction
 
-  // Bilinear biquad of g / (1 + a s + b s^2) (a, b in s, s^2), prewarped at its -3 dB frequency (a second
-  // pole far above it, as a fit may give, maps into the band without harm).
-  task automatic set_biquad(input int st, input int r, input real gain, input real a, input real b);
+  // Bilinear biquad of g (1 + c s) / (1 + a s + b s^2) (a, c in s, b in s^2), prewarped at the poles' -3 dB
+  // frequency (a second pole far above it, as a fit may give, maps into the band without harm).
+  task automatic set_biquad(input int st, input int r, input real gain, input real a, input real b, input real c);
     real w, K, n0;
     if (a <= 0.0 || b < 0.0) $fatal(1, "culdi_model: stage %0d has poles a = %g, b = %g", st, a, b);
     w  = w3db(a, b);
     if (w * T / 2.0 >= 0.45 * PI) $fatal(1, "culdi_model: stage %0d's band is too wide for a step of %g ns", st, STEP_NS);
     K  = w / $tan(w * T / 2.0);
     n0 = 1.0 + a * K + b * K * K;
-    c_b0[st][r] = gain / n0;
+    c_b0[st][r] = gain * (1.0 + c * K) / n0;
     c_b1[st][r] = 2.0 * gain / n0;
-    c_b2[st][r] = gain / n0;
+    c_b2[st][r] = gain * (1.0 - c * K) / n0;
     c_a1[st][r] = (2.0 - 2.0 * b * K * K) / n0;
     c_a2[st][r] = (1.0 - a * K + b * K * K) / n0;
   endtask
@@ -152,7 +157,7 @@ module culdi_model #(
     if (m_h <= 0.0 || l2 <= 0.0 || r2 < 0.0 || rd <= 0.0 || cd < 0.0) $fatal(1, "culdi_model: coil or input out of range");
     for (int r = 0; r < 2; r++) begin
       // Secondary into RD || CD.
-      set_biquad(IN, r, rd / (rd + r2), (l2 + r2 * rd * cd) / (rd + r2), l2 * rd * cd / (rd + r2));
+      set_biquad(IN, r, rd / (rd + r2), (l2 + r2 * rd * cd) / (rd + r2), l2 * rd * cd / (rd + r2), T / 2.0);
       g[IN][r] = 1.0;  vp[IN][r] = 1.0;  vn[IN][r] = 1.0;
       rn = r ? "fine" : "wide";
       foreach (g[st]) if (st != IN) begin
@@ -162,7 +167,8 @@ module culdi_model #(
         vp[st][r] = param({s, "_vp_", rn});
         vn[st][r] = param({s, "_vn_", rn});
         if (vp[st][r] <= 0.0 || vn[st][r] <= 0.0) $fatal(1, "culdi_model: %s limits must be positive", s);
-        set_biquad(st, r, 1.0, param({s, "_a_ps_", rn}) * 1e-12, param({s, "_b_ps2_", rn}) * 1e-24);
+        set_biquad(st, r, 1.0, param({s, "_a_ps_", rn}) * 1e-12, param({s, "_b_ps2_", rn}) * 1e-24,
+                   param({s, "_c_ps_", rn}) * 1e-12);
       end
     end
     foreach (h_k[h]) begin

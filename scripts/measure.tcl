@@ -349,6 +349,53 @@ proc ::culdi::ac_figures {file} {
     return $d
 }
 
+# Flatness in band: the largest | |H(f)| / |H20| - 1 | in %, over lo to hi (Hz), from a dict of ac_read. Every
+# sample inside the band counts, and so do |H| at lo and at hi themselves, interpolated on log f against log |H|
+# between the samples around each. Fails when the sweep does not reach from lo to hi, or is sparser there than
+# minpd points a decade (a dip between two far samples would not show). Returns dict flat_pct, f_worst (Hz) and
+# dev_pct (the signed deviation there).
+proc ::culdi::ac_flatness {d lo hi file {minpd 20}} {
+    set f [dict get $d f]
+    set mag [dict get $d mag]
+    set m20 [dict get $d m20]
+    if {!($lo > 0 && $hi > $lo)} { fail "$file: flatness band $lo to $hi Hz is not a band" }
+    if {[lindex $f 0] > $lo * (1 + 1e-9) || [lindex $f end] < $hi * (1 - 1e-9)} {
+        fail [format "%s: the sweep (%g to %g Hz) does not cover %g to %g Hz" $file [lindex $f 0] [lindex $f end] $lo $hi]
+    }
+    set maxstep [expr {10.0 ** (1.0 / $minpd)}]
+    set pts {}
+    set n [llength $f]
+    for {set i 0} {$i < $n} {incr i} {
+        set fi [lindex $f $i]
+        if {$i > 0} {
+            set fp [lindex $f [expr {$i - 1}]]
+            # a step that reaches into the band must be fine enough
+            if {$fi > $lo && $fp < $hi && $fi / $fp > $maxstep * (1 + 1e-9)} {
+                fail [format "%s: a step from %g to %g Hz in the flatness band, sparser than %d points a decade" \
+                          $file $fp $fi $minpd]
+            }
+            # the band's ends, interpolated where they fall between two samples
+            foreach edge [list $lo $hi] {
+                if {$fp < $edge && $fi > $edge} {
+                    set mp [lindex $mag [expr {$i - 1}]]
+                    set mi [lindex $mag $i]
+                    if {!($mp > 0 && $mi > 0)} { fail "$file: |H| is zero next to [format %g $edge] Hz" }
+                    set u [expr {log($edge / $fp) / log($fi / $fp)}]
+                    lappend pts $edge [expr {exp(log($mp) + $u * (log($mi) - log($mp)))}]
+                }
+            }
+        }
+        if {$fi >= $lo * (1 - 1e-9) && $fi <= $hi * (1 + 1e-9)} { lappend pts $fi [lindex $mag $i] }
+    }
+    set worst -1.0
+    foreach {fi m} $pts {
+        set dev [expr {100.0 * ($m / $m20 - 1.0)}]
+        if {abs($dev) > $worst} { set worst [expr {abs($dev)}]; set fw $fi; set dw $dev }
+    }
+    if {$worst < 0} { fail "$file: no sample in the flatness band" }
+    return [dict create flat_pct $worst f_worst $fw dev_pct $dw]
+}
+
 # --- time domain -----------------------------------------------------------------
 
 # Central-difference derivative of a uniformly sampled list (one-sided at the ends).
@@ -661,4 +708,39 @@ proc ::culdi::read_noise {file} {
     }
     set devs [lsort -real -decreasing -index 1 $devs]
     return [dict create total $total devices $devs mismatch $mismatch]
+}
+
+# --- running ngspice from a command bench ----------------------------------------
+
+# A run deck: a title, the header and netlist signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), then the lines of
+# deck after its title, with the project's spice/ includes made absolute (the run is in another folder).
+proc ::culdi::write_deck {file title header netlist deck} {
+    set fh [open $deck]; set body [read $fh]; close $fh
+    set body [join [lrange [split $body \n] 1 end] \n]
+    set root [pwd]
+    set body [regsub -all -line {^(\.include\s+)(spice/)} $body "\\1$root/\\2"]
+    set fh [open $file w]
+    puts $fh "* $title"
+    puts $fh ".include $header"
+    puts $fh ".include $netlist"
+    puts $fh $body
+    if {![regexp -line {^\.end\s*$} $body]} { puts $fh ".end" }
+    close $fh
+}
+
+# Run ngspice on deck in folder dir, its log into log there; fails on a non-zero exit or an error line in the log.
+# Returns the seconds it took.
+proc ::culdi::run_ngspice {ngspice dir deck log} {
+    set here [pwd]
+    cd $dir
+    set t0 [clock milliseconds]
+    set rc [catch {exec $ngspice -b $deck >& $log} msg]
+    set t1 [clock milliseconds]
+    cd $here
+    set fh [open [file join $dir $log]]; set text [read $fh]; close $fh
+    if {[regexp -line -nocase {^.*(error|singular|timestep too small|aborted|undefined).*$} $text line]} {
+        fail "ngspice on [file join $dir $deck]: [string trim $line]"
+    }
+    if {$rc} { fail "ngspice failed on [file join $dir $deck] (see $log): $msg" }
+    return [expr {($t1 - $t0) / 1000.0}]
 }

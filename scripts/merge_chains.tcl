@@ -5,25 +5,30 @@
 # usage: tclsh scripts/merge_chains.tcl --in NETLIST --out NETLIST
 #
 # The drawn bias resistors (the range stage's two 1600 um gate resistors, the driver's gate bias chains) are rows of
-# equal straight rhigh units joined end to end by metal; Magic extracts each unit as its own kit rhigh, and ngspice
+# straight rhigh units joined end to end by metal; Magic extracts each unit as its own kit rhigh, and ngspice
 # evaluates the kit's resistor model (r3_cmc) once a unit, in every time step. With the 196 units of the extracted
 # core replaced by plain resistors, the slowest system deck took 350 s of CPU time instead of 455 s.
 #
 # A chain is a run of rhigh units whose inner nodes join exactly two units' ends and nothing else but capacitances
 # (no port, no other device, not ground). Its first and last unit stay as they are; the units between them are cut into
-# groups whose counts double from each end toward the middle (1, 2, 4, 8 ... units from each end, the rest in the
-# middle), and each group of two or more becomes one rhigh of the same width and body. The grading keeps the chain's
+# groups taken from each end in turn toward the middle, each group as long as the chain between it and its end (at
+# least one unit), and each group of two or more becomes one rhigh of the same width and body. In a row of equal units
+# the counts double (1, 2, 4, 8 ... units from each end, the rest in the middle). The grading keeps the chain's
 # distributed capacitance near each end, where the node it biases sees it: with the inner units as one device, the
 # driver's sink-gate chain put half of its own capacitance 30 kohm from the gate: at fast_cold (extracted core) the
 # pin's gain at 20 MHz fell 10 %, the wide transfer 1.1 % and its linearity error rose 0.17 % FS; as eight equal
-# devices the wide transfer still fell 0.7 %; graded, it moved 0.2 % and its linearity 0.01 % FS. A merged
-# group's length is its summed length plus the length that stands for the heads that go: each kit rhigh has two heads
-# of RZSPEC / w each (resistors_mod.lib: rzspec = 80e-6 ohm m, with the body's temperature coefficients), so m units
-# merged into one lose 2 (m - 1) heads, given back as 2 (m - 1) RZSPEC (w - 0.04 um) / (w RSH) of body (RSH = 1360
-# ohm/sq, the kit's typical rhigh sheet; at its 1020 and 1700 corners the error is 0.07 % of the chain). The
+# devices the wide transfer still fell 0.7 %. The driver's chains start with short units (10, 10, 30, 30 um, then
+# 90 um), and counts doubled regardless of length (the first form of this script) put 60 um in one device 20 um from
+# the gate: the chain's -3 dB frequency came out 0.5 % over Magic's netlist at tt and |H(20 MHz)| 0.3 % under (both
+# without rshunt, whose 1 Tohm on every node is itself a difference, scripts/equiv.tcl); by length, 0.04 % and 0.02 %.
+# A merged group's length is its summed length plus the length that stands for the heads that go: each kit rhigh has
+# two heads of RZSPEC / w each (resistors_mod.lib: rzspec = 80e-6 ohm m, with the body's temperature coefficients), so
+# m units merged into one lose 2 (m - 1) heads, given back as 2 (m - 1) RZSPEC (w - 0.04 um) / (w RSH) of body (RSH =
+# 1360 ohm/sq, the kit's typical rhigh sheet; at its 1020 and 1700 corners the error is 0.07 % of the chain). The
 # capacitance of a node that goes is moved to the nearer end (by length) of its group's device; one that then joins a
 # node to itself (a capacitance along the chain) is dropped and counted. Units that differ in width or body are not
-# merged. Every other line is copied (continuation lines joined). Prints what it merged. Fails on a missing input or a unit without l.
+# merged. Every other line is copied (continuation lines joined). Prints what it merged. Fails on a missing input or a
+# unit without l.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set ::culdi::prog merge_chains
@@ -38,6 +43,19 @@ set RSH    1360.0
 proc metres {what v} {
     if {[regexp -nocase {^([-+0-9.eE]+)u$} $v -> x]} { set v [expr {$x * 1e-6}] }
     return [::culdi::num $what $v 0]
+}
+
+# The first units of a list of unit lines whose summed length stays within d (at least one unit; a margin of 1e-3 of
+# d for lengths that Magic writes as 94.99999u): returns {units length}.
+proc take {us d} {
+    set g {}; set len 0.0
+    foreach u $us {
+        set l [lindex $::unit($u) 4]
+        if {[llength $g] && $len + $l > $d * 1.001} break
+        lappend g $u
+        set len [expr {$len + $l}]
+    }
+    return [list $g $len]
 }
 
 # The body length that stands for the heads of m - 1 units, for width w (m).
@@ -133,17 +151,22 @@ if {![::culdi::attempt {
         }
         if {!$same} continue
         # nodes: end, n1, inner..., n2, end; mid unit i runs from nodes(i+1) to nodes(i+2). The mid units are cut into
-        # groups whose counts double from each end toward the middle (1, 2, 4 ... units), each written as one device;
-        # the nodes inside a group go.
-        set left {}; set right {}; set rest $mid; set size 1
+        # groups taken from each end in turn toward the middle, each as long as the chain between it and its end (at
+        # least one unit): in a row of equal units their counts double (1, 2, 4 ... units from each end). Each group
+        # is written as one device, and the nodes inside a group go.
+        set left {}; set right {}; set rest $mid
+        set dl [lindex $unit([lindex $units 0]) 4]
+        set dr [lindex $unit([lindex $units end]) 4]
         while {[llength $rest]} {
-            lappend left [lrange $rest 0 [expr {$size - 1}]]
-            set rest [lrange $rest $size end]
+            lassign [take $rest $dl] g len
+            lappend left $g
+            set dl [expr {$dl + $len}]
+            set rest [lrange $rest [llength $g] end]
             if {![llength $rest]} break
-            set n [llength $rest]
-            set right [linsert $right 0 [lrange $rest [expr {max(0, $n - $size)}] end]]
-            set rest [lrange $rest 0 end-$size]
-            set size [expr {2 * $size}]
+            lassign [take [lreverse $rest] $dr] g len
+            set right [linsert $right 0 [lreverse $g]]
+            set dr [expr {$dr + $len}]
+            set rest [lrange $rest 0 end-[llength $g]]
         }
         set groups [concat $left $right]
         set i 0

@@ -1,61 +1,42 @@
 #!/usr/bin/env tclsh
 # model_bench.tcl -- the "model" bench: fits the real-number model from block runs at one corner and
-# compares its transfer with the transistors'.
+# compares it with the transistors: the transfer staircase and a recorded random di/dt (the replay).
 #
 # A command bench: signoff runs it once a corner from the project's root with SIGNOFF_HEADER (models,
 # temperature, vdd, parameters) and SIGNOFF_NETLIST (the leaf cells as simulated) set, in SIGNOFF_DIR.
-#  1. Block runs (benches/model_blocks.sp, through header and netlist; the blocks wired from the leaves
-#     there, each loaded by its next stage): per range, each block's ratio from .ac and its large-signal
-#     transfer from a 50 MHz sine of rising amplitude. Fits (scripts/model_fit.tcl): the coil's RD and CD;
-#     each stage's gain at 20 MHz, poles, limits; the coupling high-passes from each stage's low -3 dB point
-#     (the driver's after the DC block's own, 1 uF into 50 ohm). Writes culdi_model.params in the run
-#     folder (and a copy where --params says).
+#  1. Block runs (benches/model_blocks.sp, through header and netlist): the sensor wired there from the leaves,
+#     each block between its own input and output in the whole chain, driven by the block before it and loaded
+#     by the one after (the real coil into the amplifier, the driver into pad, bond wire, DC block and 50 ohm);
+#     per range, each block's ratio from .ac and its large-signal transfer from a 50 MHz sine of di/dt rising to
+#     twice full scale. Fits (scripts/model_fit.tcl): the coil's RD and CD; each stage's band gain, zero and
+#     poles, fitted over 20 MHz to 3 times the chain's own -3 dB frequency with each frequency weighted by the
+#     whole transfer's |H / H(20 MHz)|^2 (a stage's error counted as it reaches the pin); its limits; the
+#     coupling high-passes from each stage's low -3 dB point (the driver's after the DC block's own, 1 uF into
+#     50 ohm). The ratios multiply to the whole transfer, so the model's gain and bandwidth are the chain's.
+#     Writes culdi_model.params in the run folder (and a copy where --params says).
 #  2. The transfer staircase on the model: model/culdi_stair_tb.sv in Icarus, each range, then
 #     scripts/post_transfer.tcl on its records.
 #  3. The transfer staircase on the transistors: benches/transfer.sp, its own ngspice run through header
 #     and netlist (the whole sensor, spice/culdi.spice), then scripts/post_transfer.tcl.
-# No block run reads the staircase or any system figure.
+#  4. The replay: tests/cases/model_replay.pwl (scripts/replay_record.tcl; the fine range's record the wide
+#     one's scaled by 0.2) on the model (model/culdi_replay_tb.sv in Icarus) and on the transistors
+#     (benches/model_replay.sp, its own ngspice run of the whole sensor, the primary driven by the PWL current
+#     with 10 kohm across it); the rms difference of the two pins over the rms of the transistors' pin from the
+#     record's start (2 ns) to its end (52 ns). No alignment: the model carries its own delay and gain.
+# No block run reads the staircase, the replay or any system figure.
 #
 # usage: tclsh scripts/model_bench.tcl [--dir RUNDIR] [--params FILE] [--ngspice ngspice]
 # prints: transfer_err_pct (the worse range's |model gain - transistor gain| / |transistor gain|, %),
 #   err_wide_pct, err_fine_pct, gain_model_wide, gain_model_fine, gain_tr_wide, gain_tr_fine (mV per mA/ns),
 #   lin_model_wide_pct, lin_model_fine_pct, bw_model_wide_mhz, bw_model_fine_mhz (the model's own -3 dB),
+#   bw_tr_wide_mhz, bw_tr_fine_mhz (the chain's of the block run, the transistors' bandwidth),
+#   replay_err_pct (the worse of replay_wide_pct and replay_fine_pct, %), replay_peak_pct_wide and
+#   replay_peak_pct_fine (the record's |di/dt| through one pole at the chain's bandwidth, % of full scale),
 #   and the fitted block figures fit_S_g_R, fit_S_f3_R_ghz (S in in a1 ga gb a3, R in wide fine).
 # Exits non-zero when a simulation, a fit or a read fails.
 
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 set ::culdi::prog model_bench
-
-# Run ngspice on deck in folder dir; fails on a non-zero exit or an error line in its log.
-proc run_ngspice {ngspice dir deck log} {
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec $ngspice -b $deck >& $log} msg]
-    cd $here
-    set fh [open [file join $dir $log]]
-    set text [read $fh]
-    close $fh
-    if {[regexp -line -nocase {^.*(error|singular|timestep too small|aborted|undefined).*$} $text line]} {
-        ::culdi::fail "ngspice on [file join $dir $deck]: [string trim $line]"
-    }
-    if {$rc} { ::culdi::fail "ngspice failed on [file join $dir $deck] (see $log): $msg" }
-}
-
-# A run deck: title, header, netlist, then body (a deck's lines after its title) with the project's
-# spice/ includes made absolute.
-proc write_deck {file title header netlist bodyfile} {
-    set fh [open $bodyfile]; set body [read $fh]; close $fh
-    set body [join [lrange [split $body \n] 1 end] \n]
-    set root [pwd]
-    set body [regsub -all -line {^(\.include\s+)(spice/)} $body "\\1$root/\\2"]
-    set fh [open $file w]
-    puts $fh "* $title (written by scripts/model_bench.tcl)"
-    puts $fh ".include $header"
-    puts $fh ".include $netlist"
-    puts $fh $body
-    if {![regexp -line {^\.end\s*$} $body]} { puts $fh ".end" }
-    close $fh
-}
 
 # The coil's element values from spice/culdi_coil.spice: l1, l2 [H], r2 [ohm], k; M = k sqrt(l1 l2).
 proc coil_values {file} {
@@ -98,29 +79,41 @@ if {![::culdi::attempt {
 
 # --- 1. block runs and the fit ---------------------------------------------------------------------------
 set fitted 0
+set bwtr {}
 ::culdi::attempt {
     set coil [coil_values spice/culdi_coil.spice]
     set bdir [file join $dir blocks]
-    write_deck [file join $bdir blocks.sp] "CULDI model fit: block runs" $header $netlist benches/model_blocks.sp
-    run_ngspice $ngspice $bdir blocks.sp blocks.log
+    ::culdi::write_deck [file join $bdir blocks.sp] "CULDI model fit: block runs (written by scripts/model_bench.tcl)" $header $netlist benches/model_blocks.sp
+    ::culdi::run_ngspice $ngspice $bdir blocks.sp blocks.log
     set fmid $::culdi::F_MID
     set p [dict create m_nh [expr {[dict get $coil m] * 1e9}] l2_nh [expr {[dict get $coil l2] * 1e9}] \
                r2_ohm [dict get $coil r2]]
     set hp {}
     foreach range {wide fine} {
-        lassign [::culdi::read_wrdata [file join $bdir mb_ac_$range.txt] {c c c c c c c c c} 20] \
-            f ipr ipi u1r u1i y1r y1i u2r u2i y2r y2i u3r u3i y3r y3i u4r u4i y4r y4i
-        set emf {}; set u1 {}; set y1 {}; set u2 {}; set y2 {}; set u3 {}; set y3 {}; set u4 {}; set y4 {}
-        foreach fr $f a $ipr b $ipi c1 $u1r d1 $u1i c2 $y1r d2 $y1i c3 $u2r d3 $u2i c4 $y2r d4 $y2i \
-                c5 $u3r d5 $u3i c6 $y3r d6 $y3i c7 $u4r d7 $u4i c8 $y4r d8 $y4i {
+        lassign [::culdi::read_wrdata [file join $bdir mb_ac_$range.txt] {c c c c c c} 20] \
+            f ipr ipi u1r u1i y1r y1i y2r y2i y3r y3i y4r y4i
+        set emf {}; set u1 {}; set y1 {}; set y2 {}; set y3 {}; set y4 {}
+        foreach fr $f a $ipr b $ipi c1 $u1r d1 $u1i c2 $y1r d2 $y1i c3 $y2r d3 $y2i c4 $y3r d4 $y3i c5 $y4r d5 $y4i {
             # EMF = M di/dt = j w M I
             set w [expr {2.0 * $::mf::PI * $fr * [dict get $coil m]}]
             lappend emf [list [expr {-$w * $b}] [expr {$w * $a}]]
-            lappend u1 [list $c1 $d1]; lappend y1 [list $c2 $d2]
-            lappend u2 [list $c3 $d3]; lappend y2 [list $c4 $d4]
-            lappend u3 [list $c5 $d5]; lappend y3 [list $c6 $d6]
-            lappend u4 [list $c7 $d7]; lappend y4 [list $c8 $d8]
+            lappend u1 [list $c1 $d1]; lappend y1 [list $c2 $d2]; lappend y2 [list $c3 $d3]
+            lappend y3 [list $c4 $d4]; lappend y4 [list $c5 $d5]
         }
+        # The whole transfer V(pin) / EMF of this chain: its -3 dB frequency (the transistors' bandwidth, as the
+        # ac bench measures it) and the weight of each frequency in the stages' fits, |H / H(20 MHz)|^2: a stage's
+        # error counts as much as it reaches the pin. The fits span 20 MHz to 3 times that bandwidth.
+        set hw [::mf::ratio $y4 $emf]
+        set mw {}
+        foreach z $hw { lappend mw [::mf::cabs $z] }
+        set im [::mf::index_near $f $fmid]
+        set f3w [::mf::cross $f $mw $im [expr {[lindex $mw $im] / sqrt(2.0)}] 1]
+        if {$f3w eq ""} { ::culdi::fail "$range: the chain's transfer does not fall 3 dB up to [lindex $f end] Hz" }
+        ::culdi::figure bw_tr_${range}_mhz [expr {$f3w / 1e6}]
+        dict set bwtr $range $f3w
+        set wt {}
+        foreach m $mw { lappend wt [expr {($m / [lindex $mw $im]) ** 2}] }
+        set fhi [expr {3.0 * $f3w}]
         set c [::mf::fit_coil $f [::mf::ratio $u1 $emf] $fmid [dict get $coil l2] [dict get $coil r2]]
         if {$range eq "wide"} {
             dict set p rd_ohm [dict get $c rd]
@@ -130,24 +123,31 @@ set fitted 0
         ::culdi::figure fit_in_f3_${range}_ghz [expr {[dict get $c f3] / 1e9}]
         ::culdi::note [format "%s: coil into the amplifier: rd %.4g ohm, cd %.4g pF, rms relative error %.3g" \
             $range [dict get $c rd] [expr {[dict get $c cd] * 1e12}] [dict get $c rms_err]]
-        lassign [::culdi::read_wrdata [file join $bdir mb_tr_$range.txt] {r r r r r r r r} 100] t \
-            tu1 ty1 tu2 ty2 tu3 ty3 tu4 ty4
+        lassign [::culdi::read_wrdata [file join $bdir mb_tr_$range.txt] {r r r r r} 100] t tu1 ty1 ty2 ty3 ty4
         set i0 [::culdi::index_from $t 10e-9 "[file join $bdir mb_tr_$range.txt] (from 10 ns)"]
-        foreach s {a1 ga gb a3} num [list $y1 $y2 $y3 $y4] den [list $u1 $u2 $u3 $u4] \
-                tu [list $tu1 $tu2 $tu3 $tu4] ty [list $ty1 $ty2 $ty3 $ty4] {
-            set r [::mf::fit_stage $f [::mf::ratio $num $den] $fmid]
+        # range stage B's output is written as V(a2p, a2n) / 2, the driver's input: its own ratio is twice that
+        set ty3b {}
+        foreach v $ty3 { lappend ty3b [expr {2.0 * $v}] }
+        set y3b {}
+        foreach z $y3 { lappend y3b [list [expr {2.0 * [lindex $z 0]}] [expr {2.0 * [lindex $z 1]}]] }
+        foreach s {a1 ga gb a3} num [list $y1 $y2 $y3b $y4] den [list $u1 $y1 $y2 $y3] \
+                tu [list $tu1 $ty1 $ty2 $ty3] ty [list $ty1 $ty2 $ty3b $ty4] {
+            set r [::mf::fit_stage $f [::mf::ratio $num $den] $fmid $fhi $wt]
             set l [::mf::fit_limit [lrange $tu $i0 end] [lrange $ty $i0 end]]
             dict set p ${s}_g_$range [dict get $r g]
             dict set p ${s}_a_ps_$range [expr {[dict get $r a] * 1e12}]
             dict set p ${s}_b_ps2_$range [expr {[dict get $r b] * 1e24}]
+            dict set p ${s}_c_ps_$range [expr {[dict get $r c] * 1e12}]
             dict set p ${s}_vp_$range [dict get $l vp]
             dict set p ${s}_vn_$range [dict get $l vn]
             ::culdi::figure fit_${s}_g_$range [dict get $r g]
             ::culdi::figure fit_${s}_f3_${range}_ghz [expr {[dict get $r f3] / 1e9}]
-            ::culdi::note [format "%s %s: gain %.4f, -3 dB %.4g GHz (fitted poles: %.4g GHz), a %.4g ps, b %.4g ps2; large signal: slope %.4f, limits +%.4g / -%.4g V, rms residual %.3g mV" \
-                $range $s [dict get $r g] [expr {[dict get $r f3] / 1e9}] [expr {[dict get $r f3fit] / 1e9}] \
-                [expr {[dict get $r a] * 1e12}] [expr {[dict get $r b] * 1e24}] [dict get $l gs] \
-                [dict get $l vp] [dict get $l vn] [expr {1e3 * [dict get $l rms]}]]
+            set f3fit [dict get $r f3fit]
+            ::culdi::note [format "%s %s: gain %.4f (%.4f at 20 MHz), -3 dB %.4g GHz (fitted: %s), a %.4g ps, b %.4g ps2, c %.4g ps (%s); large signal: slope %.4f, limits +%.4g / -%.4g V, rms residual %.3g mV" \
+                $range $s [dict get $r g] [dict get $r g20] [expr {[dict get $r f3] / 1e9}] \
+                [expr {$f3fit eq "" ? "none below 1 THz" : [format "%.4g GHz" [expr {$f3fit / 1e9}]]}] \
+                [expr {[dict get $r a] * 1e12}] [expr {[dict get $r b] * 1e24}] [expr {[dict get $r c] * 1e12}] \
+                [dict get $r order] [dict get $l gs] [dict get $l vp] [dict get $l vn] [expr {1e3 * [dict get $l rms]}]]
             if {$range eq "wide"} { dict set hp $s [dict get $r flo] }
         }
     }
@@ -159,7 +159,8 @@ set fitted 0
     dict set p dcb_fhp_hz $fdcb
     set pfile [file join $dir culdi_model.params]
     ::mf::write_params $pfile "culdi_model parameters, corner $corner: generated by scripts/model_bench.tcl from the block runs
-(benches/model_blocks.sp); do not edit. The cells, as the netlist names them: [netlist_cells $netlist]" $p
+(benches/model_blocks.sp: each block in the whole sensor); do not edit. The cells, as the netlist names them:
+[netlist_cells $netlist]" $p
     set out [dict get $opts params]
     if {$out ne ""} { file mkdir [file dirname $out]; file copy -force $pfile $out }
     foreach range {wide fine} {
@@ -207,9 +208,75 @@ if {$fitted} {
 set gt {}
 ::culdi::attempt {
     set tdir [file join $dir transistors]
-    write_deck [file join $tdir transfer.sp] "CULDI transfer staircase, for the model bench" $header $netlist benches/transfer.sp
-    run_ngspice $ngspice $tdir transfer.sp transfer.log
+    ::culdi::write_deck [file join $tdir transfer.sp] "CULDI transfer staircase, for the model bench (written by scripts/model_bench.tcl)" $header $netlist benches/transfer.sp
+    ::culdi::run_ngspice $ngspice $tdir transfer.sp transfer.log
     set gt [post_transfer $tdir]
+}
+
+# --- 4. the replay record on the model and on the transistors -------------------------------------------------
+# tests/cases/model_replay.pwl (scripts/replay_record.tcl), the wide range's record as written and the fine
+# range's scaled by 0.2: model/culdi_replay_tb.sv in Icarus, and benches/model_replay.sp, its own ngspice run of
+# the whole sensor. Judged from the record's start (2 ns) to its end (52 ns), with no alignment: the model
+# carries its delay and gain itself, and both pins start at their quiescent 0 (the DC block).
+set RPWL tests/cases/model_replay.pwl
+set RT0 2e-9
+set RT1 52e-9
+set rm {}
+if {$fitted} {
+    ::culdi::attempt {
+        set rdir [file join $dir replay]
+        file mkdir $rdir
+        ::mf::read_pwl $RPWL
+        set vvp [file join $rdir replay.vvp]
+        if {[catch {exec iverilog -g2012 -o $vvp model/culdi_model.sv model/culdi_replay_tb.sv 2>@1} msg]} {
+            ::culdi::fail "iverilog: $msg"
+        }
+        foreach range {wide fine} rg {0 1} sc {1 0.2} {
+            set out [file join $rdir model_$range.txt]
+            if {[catch {exec vvp -n $vvp +culdi_params=$pfile +pwl=$RPWL +scale=$sc +range=$rg +out=$out 2>@1} msg] \
+                    || [regexp -nocase {fatal|error} $msg]} {
+                ::culdi::fail "vvp (model replay, $range): $msg"
+            }
+            dict set rm $range [::culdi::read_wrdata $out {r r} 100]
+        }
+    }
+}
+set rt {}
+::culdi::attempt {
+    set rdir [file join $dir replay]
+    file mkdir $rdir
+    lassign [::mf::read_pwl $RPWL] pt pi
+    set fh [open [file join $rdir replay_pwl.inc] w]
+    puts $fh "* $RPWL as a PWL current source (written by scripts/model_bench.tcl), isc times the file's values"
+    puts $fh [::mf::pwl_source $pt $pi iprim 0 pa isc]
+    close $fh
+    ::culdi::write_deck [file join $rdir replay.sp] "CULDI replay record, for the model bench (written by scripts/model_bench.tcl)" $header $netlist benches/model_replay.sp
+    ::culdi::run_ngspice $ngspice $rdir replay.sp replay.log
+    foreach range {wide fine} {
+        dict set rt $range [::culdi::read_wrdata [file join $rdir replay_$range.txt] {r r} 100]
+    }
+}
+if {[dict size $rm] == 2 && [dict size $rt] == 2} {
+    ::culdi::attempt {
+        set worst ""
+        foreach range {wide fine} {
+            lassign [dict get $rm $range] tm vm
+            lassign [dict get $rt $range] tt vt it
+            set r [::mf::replay_err $tm $vm $tt $vt $RT0 $RT1]
+            set e [dict get $r err_pct]
+            ::culdi::figure replay_${range}_pct $e
+            if {[dict exists $bwtr $range]} {
+                set pk [::culdi::band_peak_of $tt $it [dict get $bwtr $range] $RT0 "replay_$range.txt"]
+                ::culdi::figure replay_peak_pct_$range [expr {100.0 * $pk / [dict get $::culdi::FS $range]}]
+            }
+            set b [::mf::replay_best_shift $tm $vm $tt $vt [expr {$RT0 + 100e-12}] [expr {$RT1 - 100e-12}] 50e-12 2e-12]
+            ::culdi::note [format "replay %s: transistors' pin %.3g mV rms, rms difference %.3g mV, model over transistors %.4f (least squares); a free shift would give %.3g %% at %+.0f ps (the model lagging for +), not used" \
+                $range [expr {1e3 * [dict get $r rms_tr]}] [expr {1e3 * [dict get $r rms_diff]}] [dict get $r gain] \
+                [dict get $b err_pct] [expr {1e12 * [dict get $b shift]}]]
+            if {$worst eq "" || $e > $worst} { set worst $e }
+        }
+        ::culdi::figure replay_err_pct $worst
+    }
 }
 
 if {[dict size $gm] && [dict size $gt]} {

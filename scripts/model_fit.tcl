@@ -53,13 +53,13 @@ proc ::mf::cross {f mag i0 level dir} {
     return ""
 }
 
-# A stage's small-signal figures from its ratio H(f): the gain at fmid (signed: negative when the stage
-# inverts there), the -3 dB frequencies above (f3, required) and below (flo, "" when the sweep does not reach
-# it), and its poles as 1 / (1 + a s + b s^2) fitted by least squares to g / H over fmid .. 1.5 f3:
-# Re(g/H) - 1 = -w^2 b, Im(g/H) = w a. When that gives b < 0 (no second-order term to see), b = 0 and a is
-# the one pole at f3. Returns a dict g a b f3 flo f3fit (the fitted response's own -3 dB frequency).
-proc ::mf::fit_stage {f h fmid} {
-    variable PI
+# A stage's small-signal figures from its ratio H(f): the gain at fmid (g20, signed: negative when the stage
+# inverts there), the -3 dB frequencies above (f3, required) and below (flo, "" when the sweep does not reach it),
+# and its response in the band as g (1 + c s) / (1 + a s + b s^2), fitted over fmid < f <= fhi (default 1.5 f3)
+# by fit_rational with the weights wt (a list on f, default 1): the band's gain g, a zero at -1/c (c < 0: in the
+# right half-plane, as a feed-forward capacitance gives) and a pole pair. Returns a dict g g20 a b c f3 flo f3fit
+# (the fitted response's own -3 dB frequency, "" when it does not fall 3 dB below g within 1 THz).
+proc ::mf::fit_stage {f h fmid {fhi ""} {wt ""}} {
     if {[llength $f] < 5 || [llength $h] != [llength $f]} { ::culdi::fail "stage response: [llength $f] frequencies, [llength $h] values" }
     set i0 [index_near $f $fmid]
     set z0 [lindex $h $i0]
@@ -67,31 +67,135 @@ proc ::mf::fit_stage {f h fmid} {
     if {abs($im) > 0.2 * abs($re)} {
         ::culdi::fail [format "stage is neither in phase nor inverted at %.4g Hz (H = %.4g%+.4gj)" $fmid $re $im]
     }
-    set g [expr {($re < 0 ? -1 : 1) * [cabs $z0]}]
-    if {$g == 0} { ::culdi::fail "stage has no gain at $fmid Hz" }
+    set g20 [expr {($re < 0 ? -1 : 1) * [cabs $z0]}]
+    if {$g20 == 0} { ::culdi::fail "stage has no gain at $fmid Hz" }
     set mag {}
     foreach z $h { lappend mag [cabs $z] }
-    set lvl [expr {abs($g) / sqrt(2.0)}]
+    set lvl [expr {abs($g20) / sqrt(2.0)}]
     set f3 [cross $f $mag $i0 $lvl 1]
-    if {$f3 eq ""} { ::culdi::fail [format "stage does not fall 3 dB below its gain %.4g up to %.4g Hz" $g [lindex $f end]] }
+    if {$f3 eq ""} { ::culdi::fail [format "stage does not fall 3 dB below its gain %.4g up to %.4g Hz" $g20 [lindex $f end]] }
     set flo [cross $f $mag $i0 $lvl -1]
-    set sa 0.0; set sa2 0.0; set sb 0.0; set sb2 0.0; set n 0
-    foreach fi $f z $h {
-        if {$fi <= $fmid || $fi > 1.5 * $f3} continue
-        set w [expr {2.0 * $PI * $fi}]
-        lassign [cdiv [list $g 0.0] $z] qr qi
-        set sa  [expr {$sa + $w * $qi}];           set sa2 [expr {$sa2 + $w * $w}]
-        set sb  [expr {$sb - $w * $w * ($qr - 1.0)}]; set sb2 [expr {$sb2 + $w ** 4}]
-        incr n
+    if {$fhi eq ""} { set fhi [expr {1.5 * $f3}] }
+    set r [fit_rational $f $h $fmid $fhi $wt]
+    if {[dict get $r g] * $g20 <= 0} {
+        ::culdi::fail [format "the band's fitted gain %.4g and the gain %.4g at %.4g Hz differ in sign" [dict get $r g] $g20 $fmid]
     }
-    if {$n < 3} { ::culdi::fail "stage: $n points between $fmid Hz and 1.5 f3 for the pole fit" }
-    set a [expr {$sa / $sa2}]
-    set b [expr {$sb / $sb2}]
-    if {$b < 0 || $a <= 0} {
-        set a [expr {1.0 / (2.0 * $PI * $f3)}]
-        set b 0.0
+    dict with r {}
+    return [dict create g $g g20 $g20 a $a b $b c $c order $order f3 $f3 flo $flo f3fit [f3_fit $a $b $c]]
+}
+
+# Weighted linear least squares: rows {x1 .. xn y w}, minimising sum w (x . u - y)^2 over u (normal equations,
+# Gaussian elimination with partial pivoting). Returns {u1 .. un}. Fails when the system is singular: a pivot
+# below 1e-10 of its column's own sum of squares (the unknowns are not all determined by the rows).
+proc ::mf::lsq {rows n} {
+    for {set i 0} {$i < $n} {incr i} { for {set j 0} {$j <= $n} {incr j} { set A($i,$j) 0.0 } }
+    foreach row $rows {
+        set w [lindex $row end]
+        for {set i 0} {$i < $n} {incr i} {
+            set wi [expr {$w * [lindex $row $i]}]
+            for {set j 0} {$j <= $n} {incr j} { set A($i,$j) [expr {$A($i,$j) + $wi * [lindex $row $j]}] }
+        }
     }
-    return [dict create g $g a $a b $b f3 $f3 flo $flo f3fit [f3_poles $a $b]]
+    for {set i 0} {$i < $n} {incr i} { set diag($i) $A($i,$i) }
+    for {set c 0} {$c < $n} {incr c} {
+        set piv $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} { if {abs($A($r,$c)) > abs($A($piv,$c))} { set piv $r } }
+        if {!(abs($A($piv,$c)) > 1e-10 * $diag($c))} { ::culdi::fail "least squares: singular (the unknowns are not all determined)" }
+        if {$piv != $c} {
+            for {set j 0} {$j <= $n} {incr j} { set tmp $A($c,$j); set A($c,$j) $A($piv,$j); set A($piv,$j) $tmp }
+        }
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set k [expr {$A($r,$c) / $A($c,$c)}]
+            for {set j $c} {$j <= $n} {incr j} { set A($r,$j) [expr {$A($r,$j) - $k * $A($c,$j)}] }
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$A($i,$n) / $A($i,$i)}] }
+    return $out
+}
+
+# H(f) ~ g (1 + c s) / (1 + a s + b s^2) over fmid < f <= fhi, least squares of the relative complex error
+# |model / H - 1|^2 times wt(f) (a list on f; "" for 1), by Sanathanan-Koerner iteration: with the last
+# denominator D', g + e s - H (a s + b s^2) = H is linear in g, e = g c, a, b under the weight wt / |H D'|^2
+# (12 iterations from D' = 1; s scaled by 2 pi fhi inside). Where that has no unique answer (a response of
+# fewer poles and zeros than that: the zero and a pole cancel) or gives b < 0 (a pole in the right
+# half-plane: no second-order term to see in the band), the zero and one pole (b = 0) are fitted, and where
+# that has none, one pole alone. Fails on a <= 0 or fewer than four points. Returns a dict g a b c (a, c in s,
+# b in s^2) order (zp2, zp1 or p1).
+proc ::mf::fit_rational {f h fmid fhi {wt ""}} {
+    variable PI
+    if {$wt eq ""} { set wt [lrepeat [llength $f] 1.0] }
+    if {[llength $wt] != [llength $f]} { ::culdi::fail "rational fit: [llength $wt] weights for [llength $f] frequencies" }
+    set w0 [expr {2.0 * $PI * $fhi}]
+    set pts {}
+    foreach fi $f z $h wi $wt {
+        if {$fi > $fmid && $fi <= $fhi} {
+            if {!($wi >= 0)} { ::culdi::fail "rational fit: weight $wi at $fi Hz" }
+            lappend pts [expr {$fi / $fhi}] [lindex $z 0] [lindex $z 1] $wi
+        }
+    }
+    if {[llength $pts] < 16} { ::culdi::fail [format "rational fit: %d points in %.4g to %.4g Hz" [expr {[llength $pts] / 4}] $fmid $fhi] }
+    foreach order {zp2 zp1 p1} {
+        # in scaled units: x = w / w0, a' = a w0, b' = b w0^2, e' = e w0
+        set a 0.0; set b 0.0; set e 0.0
+        set ok 1
+        for {set it 0} {$it < 12 && $ok} {incr it} {
+            set rows {}
+            foreach {x hr hi wi} $pts {
+                set d2 [expr {(1.0 - $b * $x * $x) ** 2 + ($a * $x) ** 2}]
+                set k [expr {$wi / (($hr * $hr + $hi * $hi) * $d2)}]
+                # Re: g + a x hi + b x^2 hr = hr;  Im: e x - a x hr + b x^2 hi = hi
+                switch $order {
+                    zp2 { lappend rows [list 1.0 0.0 [expr {$x * $hi}] [expr {$x * $x * $hr}] $hr $k] \
+                                       [list 0.0 $x [expr {-$x * $hr}] [expr {$x * $x * $hi}] $hi $k] }
+                    zp1 { lappend rows [list 1.0 0.0 [expr {$x * $hi}] $hr $k] [list 0.0 $x [expr {-$x * $hr}] $hi $k] }
+                    p1  { lappend rows [list 1.0 [expr {$x * $hi}] $hr $k] [list 0.0 [expr {-$x * $hr}] $hi $k] }
+                }
+            }
+            set n [dict get {zp2 4 zp1 3 p1 2} $order]
+            if {[catch {lsq $rows $n} u opts]} {
+                if {[dict get $opts -errorcode] ne {CULDI FAIL}} { return -options $opts $u }
+                set ok 0
+                break
+            }
+            switch $order {
+                zp2 { lassign $u g e a b }
+                zp1 { lassign $u g e a; set b 0.0 }
+                p1  { lassign $u g a; set b 0.0; set e 0.0 }
+            }
+        }
+        if {$ok && $b >= 0} break
+        if {$order eq "p1"} { ::culdi::fail [format "rational fit: no pole fits %.4g to %.4g Hz" $fmid $fhi] }
+    }
+    if {!($a > 0)} { ::culdi::fail [format "rational fit: no lag in %.4g to %.4g Hz (a = %.4g s)" $fmid $fhi [expr {$a / $w0}]] }
+    if {$g == 0} { ::culdi::fail "rational fit: no gain in the band" }
+    return [dict create g $g a [expr {$a / $w0}] b [expr {$b / ($w0 * $w0)}] c [expr {$e / $g / $w0}] order $order]
+}
+
+# |(1 + c s) / (1 + a s + b s^2)| at w.
+proc ::mf::zp_mag {a b c w} {
+    return [expr {hypot(1.0, $c * $w) / hypot(1.0 - $b * $w * $w, $a * $w)}]
+}
+
+# -3 dB frequency of (1 + c s) / (1 + a s + b s^2): the first fall to 1/sqrt 2 on a log grid from 1 MHz to 1 THz
+# (50 points a decade), then bisection; "" when it does not fall that far.
+proc ::mf::f3_fit {a b c} {
+    variable PI
+    set lvl [expr {1.0 / sqrt(2.0)}]
+    set lo 1e6
+    for {set k 1} {$k <= 300} {incr k} {
+        set hi [expr {1e6 * 10 ** ($k / 50.0)}]
+        if {[zp_mag $a $b $c [expr {2.0 * $PI * $hi}]] < $lvl} {
+            for {set i 0} {$i < 60} {incr i} {
+                set mid [expr {sqrt($lo * $hi)}]
+                if {[zp_mag $a $b $c [expr {2.0 * $PI * $mid}]] < $lvl} { set hi $mid } else { set lo $mid }
+            }
+            return [expr {sqrt($lo * $hi)}]
+        }
+        set lo $hi
+    }
+    return ""
 }
 
 # -3 dB frequency of 1 / (1 + a s + b s^2): the root of |1 - b w^2 + j a w|^2 = 2 in w^2.
@@ -117,7 +221,7 @@ proc ::mf::coil_h {l2 r2 rd cd fr} {
 # fmid .. 1.2 f3 (a grid of 0 to 3 pF by 10 fF, then a golden search around the best).
 proc ::mf::fit_coil {f h fmid l2 r2} {
     set s [fit_stage $f $h $fmid]
-    set g [dict get $s g]
+    set g [dict get $s g20]
     if {!($g > 0 && $g < 1)} { ::culdi::fail [format "coil ratio %.4g at %.4g Hz is not between 0 and 1" $g $fmid] }
     set rd [expr {$g * $r2 / (1.0 - $g)}]
     set f3 [dict get $s f3]
@@ -185,38 +289,16 @@ proc ::mf::lim {x vp vn} {
     return [expr {$vn * tanh($x / $vn)}]
 }
 
-# Least-squares polynomial y = c0 + c1 x + ... + cm x^m (normal equations, Gaussian elimination with
-# partial pivoting). Returns {c0 c1 ... cm}.
+# Least-squares polynomial y = c0 + c1 x + ... + cm x^m (lsq). Returns {c0 c1 ... cm}.
 proc ::mf::polyfit {xs ys m} {
-    set n [expr {$m + 1}]
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j <= $n} {incr j} { set A($i,$j) 0.0 }
-    }
+    set rows {}
     foreach x $xs y $ys {
-        set pw {}
+        set row {}
         set v 1.0
-        for {set i 0} {$i <= 2 * $m} {incr i} { lappend pw $v; set v [expr {$v * $x}] }
-        for {set i 0} {$i < $n} {incr i} {
-            for {set j 0} {$j < $n} {incr j} { set A($i,$j) [expr {$A($i,$j) + [lindex $pw [expr {$i + $j}]]}] }
-            set A($i,$n) [expr {$A($i,$n) + [lindex $pw $i] * $y}]
-        }
+        for {set i 0} {$i <= $m} {incr i} { lappend row $v; set v [expr {$v * $x}] }
+        lappend rows [concat $row [list $y 1.0]]
     }
-    for {set c 0} {$c < $n} {incr c} {
-        set piv $c
-        for {set r [expr {$c + 1}]} {$r < $n} {incr r} { if {abs($A($r,$c)) > abs($A($piv,$c))} { set piv $r } }
-        if {$A($piv,$c) == 0} { ::culdi::fail "polynomial fit: singular (too few distinct inputs)" }
-        if {$piv != $c} {
-            for {set j 0} {$j <= $n} {incr j} { set tmp $A($c,$j); set A($c,$j) $A($piv,$j); set A($piv,$j) $tmp }
-        }
-        for {set r 0} {$r < $n} {incr r} {
-            if {$r == $c} continue
-            set k [expr {$A($r,$c) / $A($c,$c)}]
-            for {set j $c} {$j <= $n} {incr j} { set A($r,$j) [expr {$A($r,$j) - $k * $A($c,$j)}] }
-        }
-    }
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$A($i,$n) / $A($i,$i)}] }
-    return $out
+    return [lsq $rows [expr {$m + 1}]]
 }
 
 # A block's limits from its large-signal transfer (u, y samples): offset c0 and slope gs from a cubic fitted
@@ -306,13 +388,14 @@ proc ::mf::model_h {p range fr} {
                [expr {[dict get $p cd_pf] * 1e-12}] $fr]
     set h [cmul $h [list [expr {[dict get $p m_nh] * 1e-9}] 0.0]]
     foreach s $STAGES {
-        foreach k [list ${s}_g_$range ${s}_a_ps_$range ${s}_b_ps2_$range] {
+        foreach k [list ${s}_g_$range ${s}_a_ps_$range ${s}_b_ps2_$range ${s}_c_ps_$range] {
             if {![dict exists $p $k]} { ::culdi::fail "parameter $k is missing" }
         }
         set g [dict get $p ${s}_g_$range]
         set a [expr {[dict get $p ${s}_a_ps_$range] * 1e-12}]
         set b [expr {[dict get $p ${s}_b_ps2_$range] * 1e-24}]
-        set h [cmul $h [cdiv [list $g 0.0] [list [expr {1.0 - $b * $w * $w}] [expr {$a * $w}]]]]
+        set c [expr {[dict get $p ${s}_c_ps_$range] * 1e-12}]
+        set h [cmul $h [cdiv [list $g [expr {$g * $c * $w}]] [list [expr {1.0 - $b * $w * $w}] [expr {$a * $w}]]]]
     }
     set h [cmul $h {0.5 0.0}]
     foreach s {ga gb a3 dcb} {
@@ -367,4 +450,101 @@ proc ::mf::agreement {gm gt} {
     }
     dict set r worst $worst
     return $r
+}
+
+# --- the replay record -----------------------------------------------------------------------------------------
+
+# A PWL record (tests/cases/model_replay.pwl): "time current" pairs, s and A, "#" lines and blank lines skipped;
+# times strictly rising from 0, at least two points. Returns {t i}; a missing file or a garbled line fails.
+proc ::mf::read_pwl {file} {
+    if {![file readable $file]} { ::culdi::fail "$file: missing" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    set t {}; set i {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![regexp $::culdi::NUMRE [lindex $fields 0]] || ![regexp $::culdi::NUMRE [lindex $fields 1]]} {
+            ::culdi::fail "$file:$n: not \"time current\": $line"
+        }
+        lassign $fields tv iv
+        set tv [expr {double($tv)}]
+        if {[llength $t] == 0 ? $tv != 0 : $tv <= [lindex $t end]} { ::culdi::fail "$file:$n: the times must rise from 0" }
+        lappend t $tv
+        lappend i [expr {double($iv)}]
+    }
+    if {[llength $t] < 2} { ::culdi::fail "$file: [llength $t] points" }
+    return [list $t $i]
+}
+
+# The record as an ngspice PWL current source "name n1 n2 pwl(...)", each value param times the file's.
+proc ::mf::pwl_source {t i name n1 n2 param} {
+    set lines [list "$name $n1 $n2 pwl("]
+    foreach tv $t iv $i { lappend lines [format "+ %.6e {%s*%.9e}" $tv $param $iv] }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# Linear interpolation of y(x) at xq, x strictly rising; xq outside [x0, xend] (by more than 1e-9 of the span,
+# the rounding of written times) fails. k is the name of the caller's search index (start it at 0 and query
+# rising xq).
+proc ::mf::interp {x y xq kname} {
+    upvar 1 $kname k
+    set n [llength $x]
+    set tol [expr {1e-9 * ([lindex $x end] - [lindex $x 0])}]
+    if {$xq < [lindex $x 0] - $tol || $xq > [lindex $x end] + $tol} {
+        ::culdi::fail [format "%.6g lies outside the record %.6g to %.6g" $xq [lindex $x 0] [lindex $x end]]
+    }
+    while {$k + 2 < $n && [lindex $x [expr {$k + 1}]] <= $xq} { incr k }
+    set x0 [lindex $x $k]; set x1 [lindex $x [expr {$k + 1}]]
+    set u [expr {($xq - $x0) / ($x1 - $x0)}]
+    return [expr {[lindex $y $k] + $u * ([lindex $y [expr {$k + 1}]] - [lindex $y $k])}]
+}
+
+# The replay's figure: the rms difference of the model's pin vm (at its times tm) and the transistors' pin vt
+# (at tt, linear between its samples) over the model's samples in [t0, t1], over the transistors' rms there, in %.
+# No alignment: the transistors' pin is read at the model's own times, less shift (s; 0 for the figure; a
+# positive shift reads the transistors' pin that much earlier, for a model that lags). Fails when either record
+# does not cover [t0, t1], fewer than 100 samples lie in it, or the transistors' pin is zero there.
+# Returns a dict err_pct rms_tr rms_diff gain (least-squares vm ~ gain vt) n.
+proc ::mf::replay_err {tm vm tt vt t0 t1 {shift 0.0}} {
+    if {[llength $tm] != [llength $vm] || [llength $tt] != [llength $vt]} { ::culdi::fail "replay: times and values differ in length" }
+    if {!($t1 > $t0)} { ::culdi::fail "replay: the judged part $t0 to $t1 is empty" }
+    foreach x [list $tm $tt] w {model transistors} s [list 0.0 $shift] {
+        set tol [expr {1e-9 * ([lindex $x end] - [lindex $x 0])}]
+        if {[llength $x] < 2 || [lindex $x 0] > $t0 - $s + $tol || [lindex $x end] < $t1 - $s - $tol} {
+            ::culdi::fail [format "replay: the %s record does not cover %.4g to %.4g s" $w [expr {$t0 - $s}] [expr {$t1 - $s}]]
+        }
+    }
+    set k 0
+    set st 0.0; set sd 0.0; set sx 0.0
+    set n 0
+    set tol [expr {1e-9 * ($t1 - $t0)}]
+    foreach t $tm v $vm {
+        if {$t < $t0 - $tol || $t > $t1 + $tol} continue
+        set r [interp $tt $vt [expr {$t - $shift}] k]
+        set st [expr {$st + $r * $r}]
+        set sd [expr {$sd + ($v - $r) ** 2}]
+        set sx [expr {$sx + $v * $r}]
+        incr n
+    }
+    if {$n < 100} { ::culdi::fail "replay: $n model samples in the judged part" }
+    if {!($st > 0)} { ::culdi::fail "replay: the transistors' pin is zero over the judged part" }
+    return [dict create err_pct [expr {100.0 * sqrt($sd / $st)}] rms_tr [expr {sqrt($st / $n)}] \
+                rms_diff [expr {sqrt($sd / $n)}] gain [expr {$sx / $st}] n $n]
+}
+
+# The shift on a grid of step in [-span, span] that gives the least replay error (a figure of the record's
+# timing, never the replay's figure). Returns a dict shift err_pct.
+proc ::mf::replay_best_shift {tm vm tt vt t0 t1 span step} {
+    set best ""
+    set nk [expr {int(round($span / $step))}]
+    for {set j -$nk} {$j <= $nk} {incr j} {
+        set s [expr {$j * $step}]
+        set e [dict get [replay_err $tm $vm $tt $vt $t0 $t1 $s] err_pct]
+        if {$best eq "" || $e < [lindex $best 1]} { set best [list $s $e] }
+    }
+    return [dict create shift [lindex $best 0] err_pct [lindex $best 1]]
 }

@@ -106,7 +106,7 @@ test ac-ranges {--ranges wide: only the wide figures} -body {
     t::acfile [file join $d ac_wide.txt] {t::h_onepole 0.2 1.3e9}
     set r [t::run post_ac.tcl --dir $d --ranges wide]
     list [dict get $r rc] [lsort [dict keys [dict get $r figs]]]
-} -result {0 {bw_wide_mhz mid_wide peaking_wide_db}}
+} -result {0 {bw_wide_mhz flat_wide_pct mid_wide peaking_wide_db}}
 
 test ac-no20 {no point within 1 % of 20 MHz: fail} -body {
     set d [t::dir no20]
@@ -130,6 +130,124 @@ test ac-xcolumn {the second vector's frequency column disagrees: fail} -body {
     set r [t::run post_ac.tcl --dir $d --ranges wide]
     list [expr {[dict get $r rc] != 0}] [dict size [dict get $r figs]]
 } -result {1 0}
+
+# --- Flatness from 1 MHz to 100 MHz against |H(20 MHz)| ---------------------------------------------------------
+# The bench's sweep: 40 points a decade from 20 MHz / 10^(92/40) (about 100.24 kHz) to 20 GHz, so 20 MHz is a sample
+# and neither 1 MHz nor 100 MHz is (both band ends are interpolated).
+proc bench_sweep {{lo_k -92} {n 40}} {
+    set f {}
+    for {set k $lo_k} {20e6 * 10.0 ** ($k / double($n)) <= 20e9 * 1.000001} {incr k} {
+        lappend f [expr {20e6 * 10.0 ** ($k / double($n))}]
+    }
+    return $f
+}
+# A one-pole low-pass at fp with a one-pole high-pass at fc: h0 (j f/fc) / ((1 + j f/fc)(1 + j f/fp)).
+proc h_band {h0 fc fp f} {
+    set x [expr {$f / $fc}]
+    set y [expr {$f / $fp}]
+    # numerator j x h0; denominator (1 + j x)(1 + j y) = (1 - x y) + j (x + y)
+    t::cdiv 0.0 [expr {$h0 * $x}] [expr {1.0 - $x * $y}] [expr {$x + $y}]
+}
+# The known answer: | |H(f)| / |H(20 MHz)| - 1 | in %, largest over 1 MHz to 100 MHz, from the formula on a grid of
+# 2000 points a decade that holds both ends exactly (independent of the post's interpolation).
+proc flat_ref {hproc} {
+    lassign [{*}$hproc 20e6] a b
+    set m20 [expr {hypot($a, $b)}]
+    set w 0.0
+    for {set k 0} {$k <= 4000} {incr k} {
+        lassign [{*}$hproc [expr {1e6 * 10.0 ** ($k / 2000.0)}]] a b
+        set e [expr {abs(100.0 * (hypot($a, $b) / $m20 - 1.0))}]
+        if {$e > $w} { set w $e }
+    }
+    return $w
+}
+
+# A high-pass corner at 100 kHz droops 0.496 % at 1 MHz (1/sqrt(1.01)), 0.484 % against |H(20 MHz)|, which the
+# 1.3 GHz pole lowers by 0.012 %; that pole costs 0.28 % at 100 MHz, so the droop at 1 MHz is the worst.
+test ac-flat-highpass {100 kHz high-pass: the droop at 1 MHz, to 1 %, printed per range and as the worse} -body {
+    set d [t::dir flathp]
+    t::acfile [file join $d ac_wide.txt] {h_band 0.2 100e3 1.3e9} [bench_sweep]
+    t::acfile [file join $d ac_fine.txt] {h_band 1.0 100e3 1.3e9} [bench_sweep]
+    set r [t::run post_ac.tcl --dir $d]
+    set want [flat_ref {h_band 0.2 100e3 1.3e9}]
+    list [dict get $r rc] [t::within $want 0.484 0.001] \
+        [t::near [t::fig $r flat_wide_pct] $want 0.01] [t::near [t::fig $r flat_fine_pct] $want 0.01] \
+        [t::near [t::fig $r flat_pct] $want 0.01] [regexp {wide: largest deviation in band -0\.48\d % at 1 MHz} [dict get $r out]]
+} -result {0 1 1 1 1 1}
+
+# Twice the corner (200 kHz) gives four times the droop: a factor of 2 in the frequency scale cannot hide.
+test ac-flat-corner-scale {a 200 kHz corner: 1.94 % at 1 MHz, four times the 100 kHz droop} -body {
+    set d [t::dir flathp2]
+    t::acfile [file join $d ac_wide.txt] {h_band 0.2 200e3 1.3e9} [bench_sweep]
+    set r [t::run post_ac.tcl --dir $d --ranges wide]
+    list [dict get $r rc] [t::near [t::fig $r flat_wide_pct] [flat_ref {h_band 0.2 200e3 1.3e9}] 0.01] \
+        [t::near [t::fig $r flat_wide_pct] [expr {100 * (1 - 1 / sqrt(1.04))}] 0.02]
+} -result {0 1 1}
+
+# A rise is counted as much as a droop: Q = 2 at 300 MHz rises 12.3 % by 100 MHz, the band's upper end (interpolated).
+test ac-flat-rise {a peaked pole above the band: the rise at 100 MHz, positive in the note} -body {
+    set d [t::dir flatrise]
+    t::acfile [file join $d ac_wide.txt] {t::h_peaked 0.2 300e6 2.0} [bench_sweep]
+    set r [t::run post_ac.tcl --dir $d --ranges wide]
+    set want [flat_ref {t::h_peaked 0.2 300e6 2.0}]
+    list [dict get $r rc] [t::near [t::fig $r flat_wide_pct] $want 0.01] [expr {$want > 10}] \
+        [regexp {largest deviation in band \+\S+ % at 100 MHz} [dict get $r out]]
+} -result {0 1 1 1}
+
+# Worst of two ranges, unequal, in both orders.
+foreach {name hw hf worse} {
+    order1 {h_band 0.2 300e3 1.3e9} {h_band 1.0 100e3 0.6e9} wide
+    order2 {h_band 0.2 100e3 1.3e9} {h_band 1.0 300e3 0.6e9} fine
+} {
+    test ac-flat-worst-$name "flat_pct is the worse range, here $worse" -body {
+        set d [t::dir flat$name]
+        t::acfile [file join $d ac_wide.txt] $hw [bench_sweep]
+        t::acfile [file join $d ac_fine.txt] $hf [bench_sweep]
+        set r [t::run post_ac.tcl --dir $d]
+        set w [t::fig $r flat_wide_pct]
+        set f [t::fig $r flat_fine_pct]
+        set want [flat_ref [expr {$worse eq "wide" ? $hw : $hf}]]
+        list [dict get $r rc] [expr {abs($w - $f) > 1}] [t::near [t::fig $r flat_pct] $want 0.01] \
+            [t::within [t::fig $r flat_pct] [expr {max($w, $f)}] 1e-6] \
+            [t::near [t::fig $r flat_${worse}_pct] $want 0.01]
+    } -result {0 1 1 1 1}
+}
+
+# The old bench's sweep from 20 MHz does not cover the band: that range fails with no flatness; the other still prints.
+test ac-flat-short {a sweep from 20 MHz: fail, no flat figures for it, none for flat_pct} -body {
+    set d [t::dir flatshort]
+    t::acfile [file join $d ac_wide.txt] {h_band 0.2 100e3 1.3e9} [bench_sweep 0]
+    t::acfile [file join $d ac_fine.txt] {h_band 1.0 100e3 0.6e9} [bench_sweep]
+    set r [t::run post_ac.tcl --dir $d]
+    list [expr {[dict get $r rc] != 0}] [t::has $r flat_wide_pct] [t::has $r bw_wide_mhz] [t::has $r flat_pct] \
+        [t::has $r flat_fine_pct] [regexp {does not cover} [dict get $r err]]
+} -result {1 0 0 0 1 1}
+
+# A sweep that stops at 50 MHz misses the band's top.
+test ac-flat-top {a sweep from 100 kHz to 50 MHz: fail} -body {
+    set d [t::dir flattop]
+    set fl [lsearch -all -inline -not [lmap f [bench_sweep] {expr {$f <= 50e6 ? $f : "x"}}] x]
+    t::acfile [file join $d ac_wide.txt] {h_band 0.2 100e3 100e6} $fl
+    set r [t::run post_ac.tcl --dir $d --ranges wide]
+    list [expr {[dict get $r rc] != 0}] [t::has $r flat_wide_pct]
+} -result {1 0}
+
+# 10 points a decade is too sparse for the band (a dip between samples would not show).
+test ac-flat-sparse {10 points a decade: fail} -body {
+    set d [t::dir flatsparse]
+    t::acfile [file join $d ac_wide.txt] {h_band 0.2 100e3 1.3e9} [bench_sweep -23 10]
+    set r [t::run post_ac.tcl --dir $d --ranges wide]
+    list [expr {[dict get $r rc] != 0}] [t::has $r flat_wide_pct] [regexp {sparser} [dict get $r err]]
+} -result {1 0 1}
+
+# The fine file missing: the wide figures stand, the fine ones and the worse-of-two do not, and the post fails.
+test ac-flat-missing {ac_fine.txt missing: fail, wide flatness still printed} -body {
+    set d [t::dir flatmiss]
+    t::acfile [file join $d ac_wide.txt] {h_band 0.2 100e3 1.3e9} [bench_sweep]
+    set r [t::run post_ac.tcl --dir $d]
+    list [expr {[dict get $r rc] != 0}] [t::has $r flat_wide_pct] [t::has $r flat_fine_pct] [t::has $r flat_pct] \
+        [regexp {missing} [dict get $r err]]
+} -result {1 1 0 0 1}
 
 test bw-onepole {bw.tcl prints the -3 dB frequency alone, within 1 %} -body {
     set d [t::dir bw]

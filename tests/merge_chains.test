@@ -1,6 +1,7 @@
 # merge_chains.test -- scripts/merge_chains.tcl on small netlists with known answers: the inner units of a series rhigh
-# chain become one device of their length plus the heads' length, their nodes' capacitances move to the nearer end and
-# one along the chain goes; a chain broken by another device, or of units of unequal width, stays; bad input fails.
+# chain become graded devices of their length plus the heads' length (no group longer than the chain between it and its
+# end), their nodes' capacitances move to the nearer end and one along the chain goes; a chain broken by another
+# device, or of units of unequal width, stays; bad input fails.
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
@@ -82,6 +83,29 @@ test chains-short {a chain of five units has too few inner units to merge; one o
     lassign [merge six [row 6]] rc6 o6
     list $rc5 [regexp -all {rhigh l=10u} $o5] $rc6 [regexp -all {rhigh l=10u} $o6] [regexp {X3 n2 n4 vss rhigh l=20.10824u} $o6]
 } -result {0 5 0 4 1}
+
+# a - n1 ... n12 - b with units of 10, 10, 30, 30 and then eight of 90 um (the driver's chains begin so): each group is
+# no longer than the chain between it and its end. From a: 10 | 30 | 30 | 90; from b: 90 (the last unit) | 90 | 2 x 90
+# | 4 x 90. Doubled by count alone, the two 30 um units would be one device 20 um from a.
+proc lrow {lens} {
+    set n [llength $lens]
+    set t ".subckt blk a b vss\n"
+    for {set k 1} {$k <= $n} {incr k} {
+        set x [expr {$k == 1 ? "a" : "n[expr {$k - 1}]"}]
+        set y [expr {$k == $n ? "b" : "n$k"}]
+        append t "X$k $x $y vss rhigh l=[lindex $lens [expr {$k - 1}]]u w=0.5u\n"
+    }
+    return "$t.ends\n"
+}
+
+test chains-short-heads {short units at a chain's end stay apart; groups as long as the chain between them and their end} -body {
+    lassign [merge heads [lrow {10 10 30 30 90 90 90 90 90 90 90 90 90}]] rc o err msg
+    # heads of 3 and of 1 unit given back: 0.324706 um and 0.108235 um
+    list $rc [regexp {X3 n2 n3 vss rhigh l=30u} $o] [regexp {X4 n3 n4 vss rhigh l=30u} $o] [regexp {X5 n4 n5 vss rhigh l=90u} $o] \
+        [regexp {X6 n5 n9 vss rhigh l=360.3247u w=0.5u} $o] [regexp {X10 n9 n11 vss rhigh l=180.1082u w=0.5u} $o] \
+        [regexp {X12 n11 n12 vss rhigh l=90u} $o] [regexp {X13 n12 b vss rhigh l=90u} $o] [regexp -all -line {^X\S+ .* rhigh } $o] \
+        [regexp {l=60\.} $o] [regexp {6 rhigh units of 1 chains into 2 devices} $msg]
+} -result {0 1 1 1 1 1 1 1 9 0 1}
 
 test chains-no-length {a unit without l fails} -body {
     lassign [merge nol ".subckt blk a b vss\nX1 a b vss rhigh w=0.5u\n.ends\n"] rc o err

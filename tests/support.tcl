@@ -359,7 +359,7 @@ proc ::t::stairs {dir {wide {}} {fine {}}} {
 proc ::t::sysrange {dir range opts} {
     variable PI
     set o [dict merge {fs 500.0 gain 0.2 fc 1.2e9 delay 137e-12 err 2.0 droop 0.05
-        vcore 1.2 rep 0.8 dt 2e-12 n 15000 skip 5e-9} $opts]
+        vcore 1.2 rep 0.75 rand 0.8 droop_rep 0.08 dt 2e-12 n 15000 skip 5e-9} $opts]
     dict with o {}
     acfile [file join $dir sys_ac_$range.txt] [list t::h_onepole [expr {abs($gain)}] $fc]
     # The -3 dB frequency the posts find (from |H(20 MHz)|) sets the reference pole.
@@ -375,7 +375,13 @@ proc ::t::sysrange {dir range opts} {
         }
         lappend i $s
     }
+    # Scaled so that the judged part's band-limited peak is rand x FS (this file's own bandref).
     set ref [bandref $i $dt $f3]
+    set pk 0.0
+    foreach x $t r $ref { if {$x >= $skip && abs($r) > $pk} { set pk [expr {abs($r)}] } }
+    set sc [expr {$rand * $fs / $pk}]
+    set i [lmap v $i {expr {$v * $sc}}]
+    set ref [lmap v $ref {expr {$v * $sc}}]
     set rd [delayed $ref $dt $delay]
     set pin {}
     set vagg {}
@@ -396,6 +402,9 @@ proc ::t::sysrange {dir range opts} {
     # Repeat record: di/dt held at rep x FS from 6 ns to 9 ns.
     set tr [times 6000 $dt]
     wrdata [file join $dir sys_rep_$range.txt] [list $tr [ramp $tr 6e-9 9e-9 [expr {$rep * $fs}]]]
+    # Its rail: droop_rep x vcore at its lowest, at 7 ns.
+    wrdata [file join $dir sys_repv_$range.txt] \
+        [list $tr [lmap x $tr {expr {$vcore * (1.0 - $droop_rep * exp(-1.0 * (($x - 7e-9) / 1e-9) ** 2))}}]]
     return [dict create errrms [expr {sqrt($e2 / $m)}] refrms [expr {sqrt($r2 / $m)}]]
 }
 

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set S {--skip 5e-9 --vcore 1.2}
 
-test system-track {delayed, scaled copy plus a known error: track, delay, gain, peak, droop} -body {
+test system-track {delayed, scaled copy plus a known error: track, delay, gain, both peaks, both droops} -body {
     set d [t::dir track]
     set k [t::sysset $d]
     set r [t::run post_system.tcl --dir $d {*}$S]
@@ -14,8 +14,9 @@ test system-track {delayed, scaled copy plus a known error: track, delay, gain, 
         [t::within [t::fig $r delay_wide_ps] 137 2] [t::within [t::fig $r delay_fine_ps] 211 2] \
         [t::near [t::fig $r gain_sys_wide] 0.2 0.01] [t::near [t::fig $r gain_sys_fine] 1.0 0.01] \
         [t::within [t::fig $r peak_pct] 80 0.2] [t::within [t::fig $r peak_pct_fine] 80 0.2] \
-        [t::within [t::fig $r droop_pct] 5.0 0.01]
-} -result {0 1 1 1 1 1 1 1 1 1}
+        [t::within [t::fig $r rep_peak_pct_wide] 75 0.2] [t::within [t::fig $r rep_peak_pct_fine] 75 0.2] \
+        [t::within [t::fig $r droop_pct] 5.0 0.01] [t::within [t::fig $r droop_rep_pct] 8.0 0.01]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test system-exact {no added error: track near zero, delay exact} -body {
     set d [t::dir exact]
@@ -43,20 +44,51 @@ test system-negative {negative-gain copy: a note and no tracking figure for that
         [t::has $r track_fine]
 } -result {0 0 1 1 1}
 
-test system-peak-low {aggressor peak at 60 % of FS: a note and no tracking figure} -body {
+test system-peak-low {judged record's peak at 60 % of FS: a note and no tracking figure} -body {
     set d [t::dir low]
-    t::sysset $d {rep 0.6}
+    t::sysset $d {rand 0.6}
     set r [t::run post_system.tcl --dir $d {*}$S]
     list [dict get $r rc] [t::within [t::fig $r peak_pct] 60 0.2] [t::has $r track_wide] \
         [regexp {note: wide: aggressor peak 60} [dict get $r out]] [t::has $r track_fine]
 } -result {0 1 0 1 1}
 
-test system-peak-edge {aggressor peak at 89 % of FS is still accepted, 91 % is not} -body {
+test system-peak-edge {judged record's peak at 89 % of FS is still accepted, 91 % is not} -body {
     set d [t::dir edge]
-    t::sysset $d {rep 0.89} {rep 0.91}
+    t::sysset $d {rand 0.89} {rand 0.91}
     set r [t::run post_system.tcl --dir $d {*}$S]
     list [dict get $r rc] [t::has $r track_wide] [t::has $r track_fine]
 } -result {0 1 0}
+
+test system-peak-judged {the window is the judged record's: a repeat record at 60 or 100 % does not withhold, a
+        judged record at 60 % does whatever the repeat record reads} -body {
+    set d [t::dir judged]
+    t::sysset $d {rep 0.6} {rep 1.0}
+    set r1 [t::run post_system.tcl --dir $d {*}$S]
+    set d2 [t::dir judged2]
+    t::sysset $d2 {rep 0.8 rand 0.6}
+    set r2 [t::run post_system.tcl --dir $d2 {*}$S]
+    list [t::has $r1 track_wide] [t::has $r1 track_fine] [t::within [t::fig $r1 rep_peak_pct_wide] 60 0.2] \
+        [t::within [t::fig $r1 rep_peak_pct_fine] 100 0.2] [t::has $r2 track_wide] [t::has $r2 track_fine]
+} -result {1 1 1 1 0 1}
+
+test system-droop-worse {droops: the worse range of each record kind, in both orders} -body {
+    set d [t::dir droops]
+    t::sysset $d {droop 0.05 droop_rep 0.03} {droop 0.02 droop_rep 0.09}
+    set r1 [t::run post_system.tcl --dir $d {*}$S]
+    set d2 [t::dir droops2]
+    t::sysset $d2 {droop 0.02 droop_rep 0.09} {droop 0.05 droop_rep 0.03}
+    set r2 [t::run post_system.tcl --dir $d2 {*}$S]
+    list [t::within [t::fig $r1 droop_pct] 5.0 0.01] [t::within [t::fig $r1 droop_rep_pct] 9.0 0.01] \
+        [t::within [t::fig $r2 droop_pct] 5.0 0.01] [t::within [t::fig $r2 droop_rep_pct] 9.0 0.01]
+} -result {1 1 1 1}
+
+test system-repv-missing {no repeat rail record: fail for that range} -body {
+    set d [t::dir repv]
+    t::sysset $d
+    file delete [file join $d sys_repv_fine.txt]
+    set r [t::run post_system.tcl --dir $d {*}$S]
+    list [expr {[dict get $r rc] != 0}] [t::has $r track_fine] [t::has $r track_wide] [t::has $r droop_rep_pct]
+} -result {1 0 1 0}
 
 test system-swapped {i_prim and v_agg columns swapped: fail for that range} -body {
     set d [t::dir swap]
@@ -125,9 +157,8 @@ test system-rep-skip {--rep-skip: an earlier full-scale peak of the repeat recor
     t::wrdata [file join $d sys_rep_wide.txt] [list $t $i]
     set r1 [t::run post_system.tcl --dir $d --range wide --skip 0.5e-9 --rep-skip 5e-9 --vcore 1.2]
     set r2 [t::run post_system.tcl --dir $d --range wide --skip 0.5e-9 --vcore 1.2]
-    list [t::within [t::fig $r1 peak_pct] 80 0.2] [t::has $r1 track_wide] \
-        [t::within [t::fig $r2 peak_pct] 100 0.2] [t::has $r2 track_wide]
-} -result {1 1 1 0}
+    list [t::within [t::fig $r1 rep_peak_pct_wide] 80 0.2] [t::within [t::fig $r2 rep_peak_pct_wide] 100 0.2]
+} -result {1 1}
 
 # --- peak.tcl ---
 

@@ -235,3 +235,79 @@ slow_cold --samples 40`, on the extracted amplifier, range stages and driver wit
     -3 dB frequency; transfer_err_pct 1.63 % there.
 55. **The model bench took 80 s a corner**, 54 s of it a 150 ns sweep at 20 MHz for the limits. Fix: 60 ns at 50 MHz;
     52 s in all at tt (extracted), transfer_err_pct 1.19 % to 1.43 %.
+
+## Faithful sign-off figures (extraction, flatness, the model on a record, the judged record)
+
+56. **The finger-merged amplifier and range stage gave 12 % (wide) and 16 % (fine) more bandwidth than Magic's own
+    netlist** (ac bench, tt, extracted core with the driver of commit 0630d4e: 1604 against 1433 MHz and 878 against
+    754 MHz; |H(20 MHz)| +1.7 and +2.2 %). Cause: the kit's card sets the outer fringe capacitance as cfrw = 2e-16 / ng
+    (nmos; 1e-16 / ng pmos), so a device of ng fingers gets one finger's fringe in all (cgdol of the input pair 45.6
+    against 77.0 fF); it is the same at every corner and temperature. Fix: scripts/merge_fingers.tcl writes each
+    finger set as one finger with m = the count, where the card is evaluated as for each of Magic's devices (PSP
+    multiplies NF and MULT alike); the ac figures agree to 5 digits without rshunt.
+57. **The driver's chains, graded by count, put 60 um in one device 20 um from the gate** (its first units are 10, 10
+    and 30 um): bandwidth +0.5 %, |H(20 MHz)| -0.3 % against Magic's netlist. Fix: scripts/merge_chains.tcl makes no
+    group longer than the chain between it and its end: 0.04 and 0.02 %.
+58. **rshunt = 1e12 puts 1 Tohm on every node, PSP's internal ones included**: Magic's netlist has many more, and on
+    the driver's gate chains (tens of Mohm) they cost it 0.56 % of gain at tt against the reduction's 0.25 %. Not
+    changed: the option is there for the mismatch samples' transients (the configuration's comment), rshunt = 1e15
+    removes the difference (0.013 % at slow_cold, by hand) but was not tried on the mismatch set; the equiv row keeps
+    0.1 to 0.6 % of |H(20 MHz)| from it, under its 1 %.
+59. **The driver was left per finger for the same fringe** (note 37: merged as one device of ng fingers its gain rose
+    10 %). Merged as one finger with m, the slow_cold transfer is within 0.2 % and its linearity within 0.01 % FS of the
+    per-finger netlist (2.105 against 2.116 %), and the tt system deck took 477 s of CPU against 598 s. Fix: the
+    driver's fingers are merged too; the equiv row holds it.
+60. **|H| fell 6 % at 1 MHz and 13 % at 100 kHz against 20 MHz (extracted, tt), and no bench looked below 20 MHz.**
+    Cause: with tau >= 10 us (design review D6) each rhigh bias chain is a long RC line at 1 MHz; its gate end looks
+    like about 71 fF at 1 MHz and 7 fF at 100 MHz, half of it conductance, whatever its length (kit rhigh 0.5 um wide:
+    about 95 aF and 2.96 kohm a um). Against the driver sink's 0.42 pF gate node the sink's coupling k fell 11.8 % at
+    1 MHz (A3 4.0 %, schematic). Fix: the ac bench sweeps from 100 kHz and prints the flatness from 1 to 100 MHz (an own
+    row, 3 %); in the driver CP (18 um square) to vss with CS 14.5 um keeps k at 0.29 with about 1.1 pF at the gate,
+    and CF is 40 x 80 um with RF 0.71 mm: 0.86 to 1.46 % on the schematic at the ten corners.
+61. **A shorter sink chain was no fix**: the line is long at 1 MHz either way (3 and 8.4 mm gave k within 0.02 %), and
+    one short enough to matter breaks D6's 10 us. Fix: the gate node made large instead (note 60); the chain is 3.2 mm
+    for area.
+62. **The larger CF cost about 3 % of the extracted wide bandwidth with its bottom plate on either side**: CF is a short
+    circuit at the top of the band, so its plate's 30 fF to substrate and gf's wiring load inp from either plate (the
+    bottom plate on gf gave 1395 against 1391 MHz, extracted, tt, on the merged amplifier and range stage of the time).
+    Kept on inp.
+63. **A3 no longer borrows from the capacitor corner**: the old k = CS / (CS + gate) rose at cap wcs (0.333 at
+    slow_hot, 0.243 at fast_cold); with CP in the node k hardly moves. Fix: CS trimmed from 15 to 14.5 um to centre the
+    band: A3 0.654 to 0.734 extracted (band 0.637 to 0.749). The fine transfer at fast_cold then read 1.117, 11.7 %
+    over target (the plan's +-10 % missed there; limit 1.20 met).
+64. **The extracted core stayed 3.6 to 5.1 % out of flat after the driver's fix** (the ten corners, ac bench, with the
+    range stage of commit 0630d4e). Cause: the range stages' graded 1.6 mm gate chains on their 2.4 pF coupling
+    capacitors; the schematic drew each as one lumped device, which puts its capacitance at the gate, hid the droop and
+    lowered the schematic's bandwidth. With those chains ideal the extracted core read 1.8 to 2.0 %. Fix: below.
+65. **The model's bandwidth 10 % over the transistors' while every stage fitted its own.** Cause: each stage's poles
+    came from a linear least squares of g/H - 1, whose terms grow with frequency, so the band edge ruled and each
+    stage's in-band droop read 1 to 2 % short; four stages added up to +6.5 % at 1.5 GHz (1577 against 1431 MHz, tt,
+    schematic). The 100 ohm source was not the cause: the in-chain ratios' -3 dB points differ from it by under 0.4 %.
+    Fix: each stage's ratio in the whole sensor, fitted as gain, zero and pole pair on the relative error from 20 MHz
+    to three times the chain's bandwidth, weighted by |H/H(20 MHz)|^2: 1318 against 1328 MHz and 889 against 887 MHz
+    (schematic, tt).
+66. **The model's pin 5 ps late.** Cause: di/dt = (i[n] - i[n-1])/T is the mean over the last step, the di/dt of half a
+    step before. On the replay the model lagged 4 ps (2.07 % against 0.82 % with a free shift). Fix: the coil stage's
+    zero (1 + sT/2); the 1 GHz sine test holds its phase within 1 degree.
+67. **A 20 ps replay grid tripled the transistors' replay time**: every PWL point is a breakpoint (31.8 s against 9.8
+    s for a 50 ps grid, schematic, tt). Fix: a 40 ps grid, which the model's 10 ps step divides; an XSPICE file source
+    and a 40 ps maximum step saved nothing.
+68. **A 1 GHz random record did not show the old model's pole error**: it had little content near the wide range's
+    1.3 to 1.5 GHz edge (the old model read 1.9 / 1.3 % on it against 11.5 / 7.7 % rms on the system record). Fix: a
+    2 GHz band, as the aggressor's edges and the rail's 1.7 GHz resonance, scaled through one pole at 1 GHz; the old
+    fit reads 8.5 / 3.6 % on it and the new one 1.3 / 1.0 % (schematic, tt).
+69. **The judged random-mode record of the fine range missed 80 +- 10 % after its one retry** (system_fine at tt, the
+    extracted core of commit 0630d4e, the setting chosen from the aggressor's model): 94.0 % at setting 96, then 61.4 %
+    at 42, no tracking figure. Cause: in random mode d is a shift register, so neighbouring stages never rise on the
+    same clock; with chain k on d[k] the chains that can rise together left the record's band-limited peak with steps
+    of 1.52 times from one reachable setting to the next (a setting of 2^k - 1 reaches about two thirds of its weight,
+    2^k all of it), more than the window's 1.29. Fix: the heavy chains (4 to 7) on the even stages d0, d2, d4, d6, which
+    can all rise together, and the light ones on d1, d5, d3, d7 (spice/culdi_agg.spice, and the same order in
+    model/culdi_agg_model.sv): the largest step over the settings in use is 1.21 in the model. The next runs, on the
+    same core, landed at
+    82.3 % (fine, tt), 76.7 % (wide, tt), 82.7, 79.2, 79.7 and 85.3 % (wide slow_hot, wide fast_cold, fine fast_cold,
+    fine slow_hot), each within 0.2 to 3 points of the model's forecast, with no retry.
+70. **The fine range's settings were too few for that**: with the wide aggressor they ran from 6 to 29, where even the
+    reordered chains leave large steps. Fix: the fine deck's aggressor culdi_agg_fine, the same logic, gates and rail
+    decoupling with chains of a quarter of the wide aggressor's (a least unit of a sixteenth of the unit), so that the
+    fine settings are four times larger (31 to 154 in the runs of note 69).
