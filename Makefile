@@ -158,6 +158,9 @@ DS_SCH_RUN  ?= S
 DS_EXT_RUN  ?= E
 DS_C_RUN    ?= C
 DS_CORNERS  ?= tt,slow_cold,slow_hot,fast_cold
+# The curves (transfer, |H(f)|, a tracking record) from the signed-off run, the extracted core.
+DS_PLOT     ?= $(DS_EXT)
+DS_PLOT_RUN ?= $(DS_EXT_RUN)
 DS_BENCHES  := ds_rangestep ds_overload ds_powerup ds_noise ds_bias
 DS          := tclsh scripts/datasheet.tcl
 DSB         := build/datasheet
@@ -172,11 +175,11 @@ datasheet:
 	$(DS) mc --mc $(DS_EXT) --run $(DS_EXT_RUN) --current 1 --out $(DSB)/mismatch_ext.md
 	$(DS) levels --sch $(DS_SCH) --run $(DS_SCH_RUN) --out $(DSB)/levels.md
 	$(DS) stated --dir $(DS_C) --run $(DS_C_RUN) --out $(DSB)/stated.md
-	$(DS) plotdata --sch $(DS_SCH) --sys $(DS_SYS_SCH) --noise $(DS_C) --out $(DSB)
+	$(DS) plotdata --sch $(DS_PLOT) --sys $(DS_PLOT) --noise $(DS_C) --out $(DSB)
 	for r in wide fine; do \
-	  gnuplot -e "dir='$(DSB)'; out='doc'; range='$$r'; run='$(DS_SCH_RUN)'" scripts/plot_transfer.gp || exit 1; \
-	  gnuplot -e "dir='$(DSB)'; out='doc'; range='$$r'; run='$(DS_SCH_RUN)'" scripts/plot_ac.gp || exit 1; done
-	gnuplot -e "dir='$(DSB)'; out='doc'; run='$(DS_SCH_RUN)'" scripts/plot_track.gp
+	  gnuplot -e "dir='$(DSB)'; out='doc'; range='$$r'; kind='extracted'; run='$(DS_PLOT_RUN)'" scripts/plot_transfer.gp || exit 1; \
+	  gnuplot -e "dir='$(DSB)'; out='doc'; range='$$r'; kind='extracted'; run='$(DS_PLOT_RUN)'" scripts/plot_ac.gp || exit 1; done
+	gnuplot -e "dir='$(DSB)'; out='doc'; kind='extracted'; run='$(DS_PLOT_RUN)'" scripts/plot_track.gp
 	gnuplot -e "dir='$(DSB)'; out='doc'; run='$(DS_C_RUN)'" scripts/plot_noise.gp
 	for p in runs levels electrical mismatch mismatch_ext stated; do $(DS) fill --doc doc/datasheet.md --part $$p --from $(DSB)/$$p.md || exit 1; done
 

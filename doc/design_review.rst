@@ -2,8 +2,10 @@ Design review: every finding and what shows it
 ===============================================
 
 This is the project's one table of review findings: the faults D1 to D15 found in the plan before the first
-circuit, the two cases of the second review of the plan, R1 to R5 found in the first circuit's runs, and V1 to V5
-found in a review of the revised plan. Each row gives the case, its severity, the fix (or the reason for none), the
+circuit, the two cases of the second review of the plan, R1 to R5 found in the first circuit's runs, V1 to V5
+found in a review of the revised plan, R6 to R10 found in the landed core and W5 of the review of plan revision 3
+(W1 to W4, the candidates that review struck for the crossings, belong to the next revision's work and are not in
+this table yet). Each row gives the case, its severity, the fix (or the reason for none), the
 run or test that shows it, and what that run showed. A finding whose showing run is missing, failed or only partly
 done stays **open**.
 
@@ -26,6 +28,11 @@ netlists extracted by Magic with capacitance, fingers merged per device; the cor
 - **E**: the whole ``make check`` (the three blocks' own ``signoff run`` and ``signoff run signoff/culdi.toml``) on
   the extracted core, as ``.ci/run`` runs it (README, section Results). Runs C, MC, SYS and T are of the circuit
   that run E judged; run G is of the circuit before its last two resistor changes (see its table).
+- **E2**: the clean-clone ``.ci/run`` of commit 68eb0fa (``make check``): every row on the extracted core of this
+  revision, the four main corners and the six crossings, with the drawn blocks' reduction of Magic's extraction (one
+  finger with m = the count a finger set; graded rhigh chains) and its equiv rows (README, section Results).
+- **B**: single benches at one corner, ``signoff sim signoff/culdi.toml BENCH --corner C --samples 0 -j 1`` (extracted
+  unless marked schematic), run while this revision was built; each row below names its bench and corner.
 - **tests**: ``make test`` (tcltest on the measurement scripts).
 
 .. list-table::
@@ -255,6 +262,71 @@ netlists extracted by Magic with capacitance, fingers merged per device; the cor
      - README, section Results (CI cost): 443 s against 522 s for the slowest deck by hand; CI's total is measured
        there
      - see README
+   * - R6
+     - the finger-merged amplifier and range stage read 12 % (wide) and 16 % (fine) more bandwidth than Magic's own
+       per-finger netlist, so the signed-off bandwidth was not the circuit's
+     - high
+     - cause: the kit's card divides the outer fringe capacitance by ng, so one device of ng fingers carries one
+       finger's fringe; each finger set is now one finger with m = the count (PSP multiplies NF and MULT alike), the
+       driver's fingers merged too, rhigh chains graded by length (doc/failures.md 56 to 59); an own equivalence
+       bench against Magic's netlist, and a planted fault (the old form) that it must catch
+     - rows equiv_h20 (1 %) and equiv_bw (2 %) at all ten corners (run E2); fault tests/faults/merge_ng_fringe.patch
+       (run E2's fault check); tests/merge_fingers.test, merge_chains.test, equiv.test
+     - ``|H(20 MHz)|`` within 0.05 to 0.21 %, -3 dB within 0.003 to 0.016 % of Magic's netlist; the fault caught; the
+       restated bandwidth 1126 MHz wide and 581 MHz fine at slow_hot (run E2; the old netlist read 1469 and 735)
+     - closed; the fine stretch row (700 MHz) is missed at six of ten corners (576 to 803 MHz)
+   * - R7
+     - ``|H|`` fell 6 % at 1 MHz and 13 % at 100 kHz against 20 MHz; no bench looked below 20 MHz
+     - high
+     - ac bench from 100 kHz with an own flatness row (3 % from 1 to 100 MHz); the driver's sink gate node made large
+       (CS with CP to vss) and CF doubled; the range stage's CC doubled with a 0.65 mm segmented chain (the schematic
+       writes the chains as the layout draws them); both blocks redrawn (doc/failures.md 60 to 64, 71 to 75)
+     - row flatness at all ten corners (run E2); tests/ac.test; culdi_drv and culdi_range sign-off (run E2)
+     - 1.61 to 1.96 % at the ten corners (was 6.2 % at tt, B, ac, before); DRC clean and LVS matched for both blocks
+     - closed
+   * - R8
+     - the model's agreement row compared the staircase gain, which the per-block fit makes agree; on the tt system
+       record the model's pin differed by 11.5 % (wide) and 7.7 % (fine) rms
+     - high
+     - each block fitted in the whole sensor as gain, zero and pole pair on the relative error over the band; the
+       coil stage's half-step zero; an own replay row on a seeded random di/dt record (tests/cases/model_replay.pwl)
+       with no alignment, and a planted fault that only it catches (doc/failures.md 65 to 68)
+     - row model_replay at the four main corners (run E2); fault tests/faults/model_zero_dropped.patch and the
+       crossed-driver fault (run E2's fault check); tests/model.test
+     - replay 1.49 to 1.78 %, model_agreement 0.37 to 0.59 % (run E2); both faults caught
+     - closed
+   * - R9
+     - the 80 +- 10 % window was checked on the repeat-mode record while the tracking rows judged the random-mode
+       record (57 and 61 % of full scale at tt)
+     - high
+     - the window applies to the judged record (scripts/post_system.tcl); its setting from the aggressor's model
+       over the record's whole length (scripts/en_model.tcl), one retry; the aggressor's heavy chains on the shift
+       register's even stages and a quarter-size aggressor for the fine range, so that a setting in the window
+       exists (doc/failures.md 69, 70)
+     - peak_pct of the judged record in system_wide and system_fine at the four main corners (run E2);
+       tests/system.test, tests/en_model.test
+     - 81.3 to 84.8 % (wide) and 75.0 to 81.7 % (fine), no retry needed; tracking wide 2.86 to 5.16 mA/ns (limit 6;
+       5.16 at fast_cold), fine 1.91 to 4.18 (stretch 2, missed at three corners)
+     - closed; the tracking margin at fast_cold is thin (README)
+   * - R10
+     - at the six crossings the transfer moves -29 % to +29 % and linearity reaches 3.55 % FS
+     - high
+     - the crossings are locked corners with their own transfer and linearity rows; the gain chain whose spreads cancel
+       is the next revision's work
+     - rows transfer_wide_crossings, transfer_fine_crossings, linearity_wide_crossings, linearity_fine_crossings and
+       the own headroom_crossings (run E2)
+     - transfer 0.147 to 0.241 (wide) and 0.716 to 1.249 (fine); fine linearity 3.57 % at x_ff_wcs_cold (wide 2.98 %,
+       met); headroom -66 mV at x_ff_hot_lv and 18 mV at x_ss_bcs_hot; four rows in signoff/pending
+     - **open**
+   * - W5
+     - a short random-mode pre-run under-reads the judged record's peak, which comes late
+     - medium
+     - no pre-run: the aggressor's model runs the judged record's whole length (290 ns, read from 40 ns) and the
+       chosen repeat record sets its scale at the corner
+     - en_model's forecast against the judged record's peak (system decks, run E2 and B)
+     - forecast within 0.03 to 0.8 points of the judged peak in all eight decks of run E2 (for example 82.3 against 81.5 % wide at
+       slow_cold, 85.4 against 84.8 % at slow_hot); the one retry was not needed
+     - closed
 
 Mismatch contributors (run G)
 -----------------------------

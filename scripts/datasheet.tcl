@@ -44,6 +44,7 @@ namespace eval ::ds {
         linearity_fine         "Linearity error, fine range"             "% FS"       "at most 3"               sch
         bandwidth_wide         "-3 dB bandwidth, wide range"             "MHz"        "at least 1000"           sch
         bandwidth_fine         "-3 dB bandwidth, fine range"             "MHz"        "at least 400 (stretch 700)" sch
+        flatness               "Flatness, 1 to 100 MHz, worse range"     "%"          "at most 3 (own row)"     sch
         noise_wide             "Input-referred noise (.noise), wide"     "mA/ns rms"  "at most 3"               sch
         tracking_wide          "Tracking error, wide range"              "mA/ns rms"  "at most 6"               sys
         tracking_fine_stretch  "Tracking error, fine range"              "mA/ns rms"  "stretch: at most 2"      sys

@@ -311,3 +311,24 @@ slow_cold --samples 40`, on the extracted amplifier, range stages and driver wit
     reordered chains leave large steps. Fix: the fine deck's aggressor culdi_agg_fine, the same logic, gates and rail
     decoupling with chains of a quarter of the wide aggressor's (a least unit of a sixteenth of the unit), so that the
     fine settings are four times larger (31 to 154 in the runs of note 69).
+71. **The range stage's coupling drooped 1.5 % a stage at 1 MHz on the extracted core** (ac flatness 3.55 to 5.02 % at
+    the ten corners with the mended driver). Cause: the 1.6 mm rhigh chain is an RC line that is long at 1 MHz; its
+    gate end looks like about 50 fF and an equal conductance there and 11 fF at 20 MHz, against a 2.5 pF gate node.
+    Fix: CC 4.81 pF (40 x 80 um) with a 0.65 mm chain written in growing segments (20, 60, 180, 390 um; tau 10.1 us
+    at 27 C) and drawn as graded units of 10, 30, 45 and 65 um: extracted flatness 1.61 to 1.96 % at the ten corners.
+    A larger capacitor with a shorter chain droops less but its plates load the node that drives it (7.2 pF with
+    0.47 mm: -0.07 % a stage, 1144 MHz wide at tt against 1210 for 4.8 pF, by hand on the extracted netlist).
+72. **Anti-phase neighbours in the range stage cost 5 % of the wide bandwidth**: outp and outn ran 0.5 um apart
+    (6.1 fF, which loads each output twice over), the capacitors' plates 1 um apart (inp to inn 2.2 fF, gp to gn
+    4.8 fF). Fix: the output buses 2.5 um apart (3.6 fF), the capacitors 10 um apart, each chain under its own
+    capacitor: 1211 to 1233 MHz wide at tt (extracted) before the gain trim, 1268 MHz with it.
+73. **The larger coupling capacitor raised each range stage's gain about 2 %** (the gate keeps more of the signal).
+    Restoring it with RD alone raised the fine linearity error at slow_cold by 0.05 % FS; with the degeneration alone
+    range stage B's sinks lost 1.6 mV of headroom at slow_hot (50.4 mV). Fix: the trim split, RD -1.2 % and the
+    degeneration +3 %: block gains within 0.3 % of before, headroom 51.2 mV, fine linearity 2.31 % at slow_cold.
+74. **The range stage's chains were sized from 2.96 kohm/um; the kit's card gives 3.24 at 0.5 um** (the rhigh
+    subcircuit takes 0.04 um off the width and the model's xw another 0.04 um), so the 1.6 mm chain was 5.18 Mohm
+    (tau 12.4 us), not 4.3. Fix: the new chain sized from an operating-point run (2.106 Mohm).
+75. **The schematic's single lumped chain hid the range stage's droop and read low bandwidth**: its 76 fF sat at the
+    gate. Fix: the schematic writes the chains as the layout draws them (note 71); the schematic now reads about 4 %
+    more gain than the extracted core, whose plates' capacitance to substrate it lacks.
