@@ -3,9 +3,9 @@ Design review: every finding and what shows it
 
 This is the project's one table of review findings: the faults D1 to D15 found in the plan before the first
 circuit, the two cases of the second review of the plan, R1 to R5 found in the first circuit's runs, V1 to V5
-found in a review of the revised plan, R6 to R10 found in the landed core and W5 of the review of plan revision 3
-(W1 to W4, the candidates that review struck for the crossings, belong to the next revision's work and are not in
-this table yet). Each row gives the case, its severity, the fix (or the reason for none), the
+found in a review of the revised plan, R6 to R10 found in the landed core, R11 found in its datasheet and W5 of the
+review of plan revision 3 (W1 to W4, the candidates that review struck for the crossings, belong to the next
+revision's work and are not in this table yet). Each row gives the case, its severity, the fix (or the reason for none), the
 run or test that shows it, and what that run showed. A finding whose showing run is missing, failed or only partly
 done stays **open**.
 
@@ -326,6 +326,14 @@ netlists extracted by Magic with capacitance, fingers merged per device; the cor
      - en_model's forecast against the judged record's peak (system decks, run E2 and B)
      - forecast within 0.03 to 0.8 points of the judged peak in all eight decks of run E2 (for example 82.3 against 81.5 % wide at
        slow_cold, 85.4 against 84.8 % at slow_hot); the one retry was not needed
+     - closed
+   * - R11
+     - datasheet: range-change settling "under 30 ns" against its own table; ``out``'s pad terminal and the
+       linearity's levels unstated
+     - low
+     - the three statements corrected
+     - ds_rangestep (``make datasheet-runs``, schematic)
+     - 31.26 ns, wide to fine at slow_cold
      - closed
 
 Mismatch contributors (run G)

@@ -107,7 +107,8 @@ rail droop on the judged records at most 19.5 % (wide) and 7.7 % (fine).
 - Transfer within +-10 % of its target: fine 0.880 at slow_hot (-12 %) and 0.899 at slow_cold (-10.1 %) on run E;
   fine 1.144 at fast_cold on the schematic (+14.4 %).
 - Linearity at most 2.3 % FS: fine 2.31 % at slow_cold (E), 2.48 % (S); wide 2.98 % at x_ss_cold_hv (E) is within its
-  row by 0.02 % FS.
+  row by 0.02 % FS. The linearity error is the largest distance of the transfer bench's eleven staircase levels (0,
+  +-0.2 ... +-1 of full scale) from their least-squares line, in % of full scale.
 - Mismatch: 38 of 40 samples pass on run E, the limit exactly (samples 23 and 34 fail fine linearity with 3.10 and
   3.01 %); gain sigma 3.8 % (wide) and 3.6 % (fine) against the plan's 3 %; linearity mean 2.35 % (fine) against 2.3.
   The reduction draws one mismatch sample a finger set where Magic's netlist has one a finger, so its channel-length
